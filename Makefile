@@ -1,0 +1,31 @@
+# apatite-gain
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all sim test pytest signoff clean
+all: ctrl
+
+include mk/*.mk
+
+# Main figures at the typical corner
+sim: ctrl
+	signoff sim signoff/apatite_gain.toml func --corner tt
+	signoff sim signoff/apatite_gain.toml thd --corner tt
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/apatite_gain.sim.thd/spec/thd/tt/thd_record.txt 10e3 build/spectrum_tt.png
+	@echo "sim: spectrum written to build/spectrum_tt.png"
+
+# Unit tests, then sign-off of every configuration
+test: pytest signoff
+
+pytest: ctrl
+	$(PYTHON) -m pytest -v tests
+
+signoff: ctrl
+	@for config in $(CONFIGS); do \
+	  echo "signoff: $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

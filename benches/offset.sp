@@ -1,0 +1,28 @@
+offset testbench, gain 16 with the input at vcm
+.include spice/apatite_gain.spice
+.include benches/fixture.inc
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* macro at gain 16
+xdut avdd 0 dvdd 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd apatite_gain
+xpins 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd sig logic0 logic1 logic2 logic3 logic4 logicpd bench_pins
+vl0 logic0 0 0
+vl1 logic1 0 0
+vl2 logic2 0 0
+vl3 logic3 0 0
+vl4 logic4 0 {dvdd}
+vlpd logicpd 0 0
+vsig sig 0 {vdd/2}
+
+.control
+set num_threads=1
+tran 10n 15u 0 50n
+meas tran vout find v(out,vcm) at=15u
+meas tran vin find v(inp,vcm) at=15u
+let vos_mv = (vout/16 - vin)*1e3
+print vos_mv
+.endc
+.end

@@ -1,0 +1,30 @@
+power-down current testbench
+.include spice/apatite_gain.spice
+.include benches/fixture.inc
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* macro powered down at gain 4
+xdut avdd 0 dvdd 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd apatite_gain
+xpins 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd sig logic0 logic1 logic2 logic3 logic4 logicpd bench_pins
+vl0 logic0 0 0
+vl1 logic1 0 0
+vl2 logic2 0 {dvdd}
+vl3 logic3 0 0
+vl4 logic4 0 0
+vlpd logicpd 0 {dvdd}
+vsig sig 0 {vdd/2}
+
+.control
+set num_threads=1
+tran 10n 30u 0 100n
+meas tran iavdd avg i(vavdd) from=20u to=30u
+meas tran idvdd avg i(vdvdd) from=20u to=30u
+let isupply_ua = -(iavdd + idvdd)*1e6
+let iavdd_ua = -iavdd*1e6
+let idvdd_ua = -idvdd*1e6
+print isupply_ua iavdd_ua idvdd_ua
+.endc
+.end

@@ -1,0 +1,215 @@
+# Bench measurements from ngspice records
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from record import read_table
+
+
+def constant_runs(*columns):
+    """Index ranges over which every column keeps one value."""
+    stacked = np.column_stack(columns)
+    change = np.any(np.abs(np.diff(stacked, axis=0)) > 1e-9, axis=1)
+    edges = [0, *(np.nonzero(change)[0] + 1), len(stacked)]
+    return [(edges[k], edges[k + 1]) for k in range(len(edges) - 1) if edges[k + 1] > edges[k]]
+
+
+def closed_loop_gains(expected, source, inp, vcm, out):
+    """Gain of each code from the vcm pin, from the last sample of its two input levels.
+
+    Returns (expected gain, measured gain, error in %) for each code.
+    """
+    results = []
+    runs = constant_runs(expected, source)
+    plateaus = [run for run in runs if run[1] - run[0] > 1]
+    position = 0
+    while position < len(plateaus):
+        low = plateaus[position]
+        if position + 1 >= len(plateaus) or expected[plateaus[position + 1][0]] != expected[low[0]]:
+            raise ValueError(f"gain code {expected[low[0]]:g} has only one input level")
+        high = plateaus[position + 1]
+        last_low, last_high = low[1] - 1, high[1] - 1
+        output_step = (out[last_high] - vcm[last_high]) - (out[last_low] - vcm[last_low])
+        input_step = (inp[last_high] - vcm[last_high]) - (inp[last_low] - vcm[last_low])
+        if abs(input_step) < 1e-6:
+            raise ValueError(f"gain code {expected[low[0]]:g} has no input step")
+        gain = output_step / input_step
+        ideal = expected[low[0]]
+        results.append((ideal, gain, 100 * (gain / ideal - 1)))
+        position += 2
+    if not results:
+        raise ValueError("record holds no gain code")
+    return results
+
+
+def worst_error_pct(results):
+    return max(abs(error) for _, _, error in results)
+
+
+def settle_time(time, value, start, end, band):
+    """Time from start until value stays within band of its final value before end.
+
+    The final value is the mean of the last tenth of the window.
+    """
+    window = (time >= start) & (time < end)
+    if window.sum() < 20:
+        raise ValueError(f"window {start:g} to {end:g} s has too few samples")
+    t, v = time[window], value[window]
+    final = v[-max(2, len(v) // 10):].mean()
+    outside = np.nonzero(np.abs(v - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last >= len(v) - max(2, len(v) // 10):
+        raise ValueError(f"output is still outside the band at {t[last]:g} s, so it never settled")
+    return t[last + 1] - start, final
+
+
+def crossings(time, value, level):
+    """Times where value crosses level, with +1 for a rise and -1 for a fall."""
+    above = value > level
+    found = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (level - value[k]) / (value[k + 1] - value[k])
+        found.append((time[k] + fraction * (time[k + 1] - time[k]), 1 if above[k + 1] else -1))
+    return found
+
+
+def step_settling(time, source, out, band):
+    """Settling time of the output after each edge of the source.
+
+    Returns {'rise': seconds, 'fall': seconds}, each edge of the source
+    settling until the next edge or the end of the record.
+    """
+    middle = (source.max() + source.min()) / 2
+    edges = crossings(time, source, middle)
+    if len(edges) < 2:
+        raise ValueError(f"record has {len(edges)} input edges, a step bench needs a rise and a fall")
+    results = {}
+    for k, (edge, direction) in enumerate(edges):
+        end = edges[k + 1][0] if k + 1 < len(edges) else time[-1] + 1
+        seconds, _ = settle_time(time, out, edge, end, band)
+        name = "rise" if direction > 0 else "fall"
+        if name in results:
+            raise ValueError(f"record has more than one {name} edge")
+        results[name] = seconds
+    return results
+
+
+def wake_settling(time, pd, out, band):
+    """Settling time of the output after the power-down pin falls."""
+    middle = (pd.max() + pd.min()) / 2
+    falls = [edge for edge, direction in crossings(time, pd, middle) if direction < 0]
+    if len(falls) != 1:
+        raise ValueError(f"record has {len(falls)} power-down releases, the bench needs one")
+    seconds, _ = settle_time(time, out, falls[0], time[-1] + 1, band)
+    return seconds
+
+
+def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain from the two injections of a Tian probe.
+
+    The first pair is the node voltage and probe current with the voltage
+    source injecting, the second with the current source injecting.
+    """
+    t_inverse = 2 * (i_voltage * v_current - v_voltage * i_current) + v_voltage + i_current
+    return -1 / (1 - 1 / t_inverse)
+
+
+def phase_margin(frequency, loop):
+    """Phase margin and crossover frequency of a loop gain, at its first unity crossing."""
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise ValueError("loop gain is below unity at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise ValueError("loop gain never falls to unity")
+    k = below[0]
+    weight = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossover = math.exp(math.log(frequency[k - 1]) + weight * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    phase = np.unwrap(np.angle(loop))
+    # Take the phase relative to the low-frequency value, so that an inverting
+    # loop reads the same as a non-inverting one.
+    phase = phase - 2 * math.pi * round(phase[0] / (2 * math.pi))
+    phase_at_crossover = phase[k - 1] + weight * (phase[k] - phase[k - 1])
+    return 180 + math.degrees(phase_at_crossover), crossover
+
+
+def read_tian(path):
+    names = ["v1r", "v1i", "i1r", "i1i", "v2r", "v2i", "i2r", "i2i"]
+    table = read_table(path, names, scale="frequency")
+    v1 = table["v1r"] + 1j * table["v1i"]
+    i1 = table["i1r"] + 1j * table["i1i"]
+    v2 = table["v2r"] + 1j * table["v2i"]
+    i2 = table["i2r"] + 1j * table["i2i"]
+    return table["frequency"], tian_loop_gain(v1, i1, v2, i2)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RuntimeError("SIGNOFF_DIR is not set and no record was named")
+    return Path(folder)
+
+
+def report_gain(arguments):
+    table = read_table(arguments.record or run_folder() / "func_record.txt",
+                       ["v(expected)", "v(sig)", "v(inp)", "v(vcm)", "v(out)"])
+    results = closed_loop_gains(table["v(expected)"], table["v(sig)"], table["v(inp)"],
+                                table["v(vcm)"], table["v(out)"])
+    for ideal, gain, error in results:
+        print(f"func: gain {ideal:g} measured {gain:.6f}, error {error:+.4f} %")
+    print(f"gain_err_pct = {worst_error_pct(results):.4f}")
+
+
+def report_step(arguments):
+    table = read_table(arguments.record or run_folder() / "step_record.txt", ["v(sig)", "v(out)"])
+    results = step_settling(table["time"], table["v(sig)"], table["v(out)"], arguments.band)
+    print(f"rise_settle_us = {results['rise'] * 1e6:.4f}")
+    print(f"fall_settle_us = {results['fall'] * 1e6:.4f}")
+
+
+def report_wake(arguments):
+    table = read_table(arguments.record or run_folder() / "wake_record.txt", ["v(pd)", "v(out)"])
+    seconds = wake_settling(table["time"], table["v(pd)"], table["v(out)"], arguments.band)
+    print(f"settle_us = {seconds * 1e6:.4f}")
+
+
+def report_loop(arguments):
+    folder = run_folder() if arguments.record is None else Path(arguments.record).parent
+    margins = []
+    for gain in arguments.gains:
+        frequency, loop = read_tian(folder / f"loop_g{gain}.txt")
+        margin, crossover = phase_margin(frequency, loop)
+        margins.append(margin)
+        print(f"loop: gain {gain} crossover {crossover / 1e6:.3f} MHz, margin {margin:.2f} deg")
+        name = "pm_deg" if gain == 1 else f"pm_g{gain}_deg"
+        print(f"{name} = {margin:.3f}")
+        if gain == 1:
+            print(f"ugf_mhz = {crossover / 1e6:.4f}")
+    print(f"pm_min_deg = {min(margins):.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure a bench record")
+    parser.add_argument("measurement", choices=["gain", "step", "wake", "loop"])
+    parser.add_argument("--record", help="record file (default: in $SIGNOFF_DIR)")
+    parser.add_argument("--band", type=float, default=1e-3, help="settling band in volts")
+    parser.add_argument("--gains", type=int, nargs="+", default=[1, 2, 4, 8, 16])
+    arguments = parser.parse_args(argv)
+    report = {"gain": report_gain, "step": report_step, "wake": report_wake, "loop": report_loop}
+    try:
+        report[arguments.measurement](arguments)
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

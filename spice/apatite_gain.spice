@@ -1,0 +1,40 @@
+* apatite_gain top level
+.include build/pga_ctrl.spice
+
+* macro with its inverting input split for the loop probe
+.subckt apatite_gain_split avdd avss dvdd dvss inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd fb_taps fb_amp
+
+* control logic and level shifters
+xctrl gain0 gain1 gain2 gain3 gain4 pd s0 s1 s2 s3 s4 en_core dvdd dvss pga_ctrl
+xsh0 s0 sel0 sel0_b dvdd dvss avdd avss pga_shift
+xsh1 s1 sel1 sel1_b dvdd dvss avdd avss pga_shift
+xsh2 s2 sel2 sel2_b dvdd dvss avdd avss pga_shift
+xsh3 s3 sel3 sel3_b dvdd dvss avdd avss pga_shift
+xsh4 s4 sel4 sel4_b dvdd dvss avdd avss pga_shift
+xshen en_core en en_b dvdd dvss avdd avss pga_shift
+
+* bias and amplifier
+xbias ibias vbp vbpo en en_b avdd avss pga_bias
+xamp inp fb_amp out vbp vbpo en en_b avdd avss pga_amp
+
+* gain ladder and kelvin taps
+xladder out t2 t4 t8 t16 vcm avss pga_ladder
+xtap0 out fb_taps sel0 avdd avss pga_tap
+xtap1 t2 fb_taps sel1 avdd avss pga_tap
+xtap2 t4 fb_taps sel2 avdd avss pga_tap
+xtap3 t8 fb_taps sel3 avdd avss pga_tap
+xtap4 t16 fb_taps sel4 avdd avss pga_tap
+
+* wire loads
+xwfb fb_taps avss cparasitic c=60f
+xwout out avss cparasitic c=80f
+xwinp inp avss cparasitic c=40f
+xwvcm vcm avss cparasitic c=40f
+xwen en avss cparasitic c=40f
+xwenb en_b avss cparasitic c=40f
+.ends apatite_gain_split
+
+* macro
+.subckt apatite_gain avdd avss dvdd dvss inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd
+xmacro avdd avss dvdd dvss inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd fb fb apatite_gain_split
+.ends apatite_gain

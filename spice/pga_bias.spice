@@ -1,0 +1,28 @@
+* pga_bias reference mirror tree
+.subckt pga_bias ibias vbp vbpo en en_b avdd avss
+
+* input diode stack
+xn0c ibias ibias nb avss sg13_hv_nmos w=5u l=4u
+xn0 nb nb avss avss sg13_hv_nmos w=5u l=4u
+
+* cascoded nmos mirror, 10 uA and 20 uA
+xn1 x1 nb avss avss sg13_hv_nmos w=5u l=4u
+xn1c vbp ibias x1 avss sg13_hv_nmos w=5u l=4u
+xn2 x2 nb avss avss sg13_hv_nmos w=10u l=4u ng=2
+xn2c vbpo ibias x2 avss sg13_hv_nmos w=10u l=4u ng=2
+
+* pmos diodes for the tail and output source
+xp1 vbp vbp avdd avdd sg13_hv_pmos w=100u l=1u ng=10
+xp2 vbpo vbpo avdd avdd sg13_hv_pmos w=5u l=1u
+
+* power-down clamps
+xn8 ibias en_b avss avss sg13_hv_nmos w=1u l=0.45u
+xn9 nb en_b avss avss sg13_hv_nmos w=1u l=0.45u
+xp8 vbp en avdd avdd sg13_hv_pmos w=2u l=0.4u
+xp9 vbpo en avdd avdd sg13_hv_pmos w=2u l=0.4u
+
+* wire loads
+xw1 ibias avss cparasitic c=20f
+xw2 vbp avss cparasitic c=40f
+xw3 vbpo avss cparasitic c=40f
+.ends pga_bias

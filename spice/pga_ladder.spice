@@ -1,0 +1,33 @@
+* pga_ladder rppd gain network
+.subckt pga_ladder out t2 t4 t8 t16 vcm avss
+
+* out to t2, eight units
+xr1 out a1 avss rppd w=5.2u l=40u
+xr2 a1 a2 avss rppd w=5.2u l=40u
+xr3 a2 a3 avss rppd w=5.2u l=40u
+xr4 a3 a4 avss rppd w=5.2u l=40u
+xr5 a4 a5 avss rppd w=5.2u l=40u
+xr6 a5 a6 avss rppd w=5.2u l=40u
+xr7 a6 a7 avss rppd w=5.2u l=40u
+xr8 a7 t2 avss rppd w=5.2u l=40u
+
+* t2 to t4, four units
+xr9 t2 b1 avss rppd w=5.2u l=40u
+xr10 b1 b2 avss rppd w=5.2u l=40u
+xr11 b2 b3 avss rppd w=5.2u l=40u
+xr12 b3 t4 avss rppd w=5.2u l=40u
+
+* t4 to t8, two units
+xr13 t4 c1 avss rppd w=5.2u l=40u
+xr14 c1 t8 avss rppd w=5.2u l=40u
+
+* t8 to t16 and t16 to vcm, one unit each
+xr15 t8 t16 avss rppd w=5.2u l=40u
+xr16 t16 vcm avss rppd w=5.2u l=40u
+
+* sense wire loads
+xw2 t2 avss cparasitic c=15f
+xw4 t4 avss cparasitic c=15f
+xw8 t8 avss cparasitic c=15f
+xw16 t16 avss cparasitic c=15f
+.ends pga_ladder

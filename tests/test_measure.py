@@ -1,0 +1,240 @@
+# Bench measurement tests
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+
+
+def write_table(path, names, columns):
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    for row in zip(*columns):
+        lines.append(" " + " ".join(f"{number: .10e}" for number in row) + " ")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def gain_record(gains, offset=2e-3, vcm=1.65, samples=50):
+    """Two input levels per code, each held for a plateau of samples."""
+    expected, source, inp, out, vmid = [], [], [], [], []
+    for ideal, actual in gains:
+        for level in (-0.5 / ideal, 0.5 / ideal):
+            for _ in range(samples):
+                expected.append(ideal)
+                source.append(vcm + level)
+                inp.append(vcm + level)
+                out.append(vcm + actual * (level + offset))
+                vmid.append(vcm)
+    time = np.arange(len(expected)) * 1e-8
+    return [time, np.array(expected), np.array(source), np.array(inp), np.array(vmid), np.array(out)]
+
+
+def exponential_steps(first_tau, second_tau, first_direction=1, step=1e-9):
+    """A rise or fall at 1 us and the opposite edge at 4 us, each a single pole."""
+    time = np.arange(0, 7e-6, step)
+    low, high = 1.15, 2.15
+    start, end = (low, high) if first_direction > 0 else (high, low)
+    source = np.where((time >= 1e-6) & (time < 4e-6), 1.0 if first_direction > 0 else 0.0,
+                      0.0 if first_direction > 0 else 1.0)
+    out = np.full_like(time, start)
+    first = (time >= 1e-6) & (time < 4e-6)
+    out[first] = end + (start - end) * np.exp(-(time[first] - 1e-6) / first_tau)
+    level_at_4 = end + (start - end) * math.exp(-3e-6 / first_tau)
+    second = time >= 4e-6
+    out[second] = start + (level_at_4 - start) * np.exp(-(time[second] - 4e-6) / second_tau)
+    return time, source, out
+
+
+def test_gains_recovered_with_offset():
+    print("  gains 1, 2.002, 3.99 with a 2 mV input offset")
+    columns = gain_record([(1, 1.0), (2, 2.002), (4, 3.99)])
+    results = measure.closed_loop_gains(*columns[1:])
+    for (ideal, gain, error), actual in zip(results, [1.0, 2.002, 3.99]):
+        print(f"    gain {ideal:g}: {gain:.6f}, error {error:+.4f} %")
+        assert gain == pytest.approx(actual, rel=1e-9)
+        assert error == pytest.approx(100 * (actual / ideal - 1), abs=1e-6)
+
+
+def test_gain_error_sign():
+    results = measure.closed_loop_gains(*gain_record([(16, 15.9)])[1:])
+    print(f"    low gain reads {results[0][2]:+.4f} %")
+    assert results[0][2] < 0
+
+
+@pytest.mark.parametrize("order", [[(2, 2.002), (4, 3.988)], [(4, 3.988), (2, 2.002)]])
+def test_worst_error_in_both_orders(order):
+    results = measure.closed_loop_gains(*gain_record(order)[1:])
+    worst = measure.worst_error_pct(results)
+    print(f"    codes {[code for code, _ in order]}: worst {worst:.4f} %")
+    assert worst == pytest.approx(0.3, abs=1e-6)
+
+
+def test_code_with_one_level_fails():
+    columns = gain_record([(1, 1.0), (2, 2.0)])
+    keep = np.arange(len(columns[0])) < 150
+    with pytest.raises(ValueError, match="only one input level"):
+        measure.closed_loop_gains(*(column[keep] for column in columns[1:]))
+
+
+def test_exponential_settling_time():
+    tau = 60e-9
+    time, source, out = exponential_steps(tau, tau)
+    results = measure.step_settling(time, source, out, 1e-3)
+    expected = tau * math.log(1.0 / 1e-3)
+    print(f"    rise {results['rise'] * 1e9:.2f} ns, fall {results['fall'] * 1e9:.2f} ns, expected {expected * 1e9:.2f} ns")
+    assert results["rise"] == pytest.approx(expected, abs=2e-9)
+    assert results["fall"] == pytest.approx(expected, abs=2e-9)
+
+
+@pytest.mark.parametrize("first_direction", [1, -1])
+def test_edges_keep_their_names(first_direction):
+    slow, fast = 120e-9, 40e-9
+    time, source, out = exponential_steps(slow, fast, first_direction)
+    results = measure.step_settling(time, source, out, 1e-3)
+    first, second = ("rise", "fall") if first_direction > 0 else ("fall", "rise")
+    print(f"    {first} first: {results}")
+    assert results[first] == pytest.approx(slow * math.log(1e3), abs=2e-9)
+    assert results[second] == pytest.approx(fast * math.log(1e3), abs=2e-9)
+
+
+def test_output_that_never_settles_fails():
+    time, source, out = exponential_steps(2e-6, 60e-9)
+    with pytest.raises(ValueError, match="never settled"):
+        measure.step_settling(time, source, out, 1e-3)
+
+
+def test_wake_settling_from_the_pin_edge():
+    time = np.arange(0, 10e-6, 1e-9)
+    pd = np.where(time < 2e-6, 1.2, 0.0)
+    tau = 300e-9
+    out = np.where(time < 2.5e-6, 1.65, 2.65 - 1.0 * np.exp(-(time - 2.5e-6) / tau))
+    seconds = measure.wake_settling(time, pd, out, 1e-3)
+    expected = 0.5e-6 + tau * math.log(1.0 / 1e-3)
+    print(f"    wake {seconds * 1e6:.4f} us, expected {expected * 1e6:.4f} us")
+    assert seconds == pytest.approx(expected, abs=2e-9)
+
+
+def test_wake_needs_one_release():
+    time = np.arange(0, 10e-6, 1e-9)
+    pd = np.where((time < 2e-6) | (time > 5e-6), 1.2, 0.0)
+    pd[time > 7e-6] = 0.0
+    with pytest.raises(ValueError, match="power-down releases"):
+        measure.wake_settling(time, pd, np.full_like(time, 1.65), 1e-3)
+
+
+def test_tian_on_a_resistive_loop():
+    # Node voltage and probe current of an ngspice run of a gain-100
+    # amplifier with 1 kohm resistors around it, whose loop gain is 25.
+    loop = measure.tian_loop_gain(0.971153846, -1.44230769e-05, 19.2307692, 9.61538462e-03)
+    print(f"    loop gain {loop}")
+    assert loop == pytest.approx(25, rel=1e-6)
+
+
+def single_pole_loop(unity, second_pole, sign=1):
+    frequency = np.logspace(2, 9, 701)
+    s = 2j * math.pi * frequency
+    low = 1e5
+    loop = sign * low / ((1 + s / (2 * math.pi * unity / low)) * (1 + s / (2 * math.pi * second_pole)))
+    return frequency, loop
+
+
+def expected_margin(unity, second_pole):
+    low = 1e5
+    first = unity / low
+    magnitude = lambda f: low / math.hypot(1, f / first) / math.hypot(1, f / second_pole)
+    lower, upper = 1.0, 1e10
+    for _ in range(200):
+        middle = math.sqrt(lower * upper)
+        lower, upper = (middle, upper) if magnitude(middle) > 1 else (lower, middle)
+    return 180 - math.degrees(math.atan(lower / first)) - math.degrees(math.atan(lower / second_pole)), lower
+
+
+@pytest.mark.parametrize("second_pole", [10e6, 30e6])
+def test_phase_margin_of_two_poles(second_pole):
+    frequency, loop = single_pole_loop(10e6, second_pole)
+    margin, crossover = measure.phase_margin(frequency, loop)
+    expected, expected_crossover = expected_margin(10e6, second_pole)
+    print(f"    pole at {second_pole / 1e6:g} MHz: {margin:.2f} deg, expected {expected:.2f} deg")
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+
+
+def test_positive_feedback_reads_differently():
+    frequency, loop = single_pole_loop(10e6, 30e6, sign=-1)
+    margin, _ = measure.phase_margin(frequency, loop)
+    expected, _ = expected_margin(10e6, 30e6)
+    print(f"    inverted loop reads {margin:.2f} deg against {expected:.2f} deg")
+    assert abs(margin - expected) > 90
+
+
+def test_loop_below_unity_fails():
+    frequency, loop = single_pole_loop(10e6, 30e6)
+    with pytest.raises(ValueError, match="below unity"):
+        measure.phase_margin(frequency, loop / 1e6)
+
+
+def run_script(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), *arguments],
+                            capture_output=True, text=True, env=environment)
+    print(f"    exit {result.returncode}: {result.stdout.strip()} {result.stderr.strip()}")
+    return result
+
+
+def test_script_prints_the_gain_figure(tmp_path):
+    columns = gain_record([(1, 1.0), (16, 15.96)])
+    write_table(tmp_path / "func_record.txt",
+                ["time", "v(expected)", "v(sig)", "v(inp)", "v(vcm)", "v(out)"], columns)
+    result = run_script(tmp_path, "gain")
+    assert result.returncode == 0
+    assert "gain_err_pct = 0.2500" in result.stdout
+
+
+def test_script_prints_both_edges(tmp_path):
+    time, source, out = exponential_steps(100e-9, 50e-9)
+    write_table(tmp_path / "step_record.txt", ["time", "v(sig)", "v(out)"], [time, source, out])
+    result = run_script(tmp_path, "step")
+    assert result.returncode == 0
+    assert "rise_settle_us = 0.69" in result.stdout
+    assert "fall_settle_us = 0.34" in result.stdout
+
+
+def test_script_prints_each_loop(tmp_path):
+    for gain in (1, 2):
+        # With no current injection the Tian formula reduces to T = v1 / (1 - v1).
+        frequency, loop = single_pole_loop(10e6 / gain, 30e6)
+        v1 = loop / (1 + loop)
+        zeros = np.zeros_like(frequency)
+        write_table(tmp_path / f"loop_g{gain}.txt",
+                    ["frequency", "v1r", "v1i", "i1r", "i1i", "v2r", "v2i", "i2r", "i2i"],
+                    [frequency, v1.real, v1.imag, zeros, zeros, zeros, zeros, zeros, zeros])
+    result = run_script(tmp_path, "loop", "--gains", "1", "2")
+    expected = {gain: expected_margin(10e6 / gain, 30e6)[0] for gain in (1, 2)}
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert result.returncode == 0
+    assert float(figures["pm_deg"]) == pytest.approx(expected[1], abs=0.2)
+    assert float(figures["pm_g2_deg"]) == pytest.approx(expected[2], abs=0.2)
+    assert float(figures["pm_min_deg"]) == pytest.approx(min(expected.values()), abs=0.2)
+
+
+def test_script_fails_without_a_record(tmp_path):
+    result = run_script(tmp_path, "step")
+    assert result.returncode != 0
+    assert "rise_settle_us" not in result.stdout
+    assert "record not found" in result.stderr
+
+
+def test_script_fails_on_a_garbled_record(tmp_path):
+    (tmp_path / "wake_record.txt").write_text(" time v(pd) v(out)\n 0.0e+00 1.2e+00\n")
+    result = run_script(tmp_path, "wake")
+    assert result.returncode != 0
+    assert "fields" in result.stderr
