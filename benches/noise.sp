@@ -19,10 +19,23 @@ vsig sig 0 dc {vdd/2} ac 1
 
 .control
 set num_threads=1
-noise v(out,vcm) vsig dec 10 1k 1meg
+echo "noise: .noise from 10 kHz to 100 kHz"
+noise v(out,vcm) vsig dec 10 10k 100k
 setplot noise1
-meas noise en find inoise_spectrum at=100e3
-let en_100k_nv = en*1e9
-print en_100k_nv
+
+* take the last point, which is 100 kHz
+let last = length(frequency) - 1
+let f_last = frequency[last]
+echo "noise: last point at $&f_last Hz"
+if abs(f_last - 100e3) < 1
+  let en_100k_nv = inoise_spectrum[last]*1e9
+  let out_100k_nv = onoise_spectrum[last]*1e9
+  echo "en_100k_nv = $&en_100k_nv"
+  echo "noise: output density $&out_100k_nv nV/rtHz"
+else
+  echo "noise: error, no point at 100 kHz"
+end
+setplot noise2
+display
 .endc
 .end

@@ -19,10 +19,15 @@ vsig sig 0 {vdd/2}
 
 .control
 set num_threads=1
+echo "offset: transient, 15 us at gain 16"
 tran 10n 15u 0 50n
-meas tran vout find v(out,vcm) at=15u
-meas tran vin find v(inp,vcm) at=15u
+
+* output and input from the vcm pin
+let out_vcm = v(out) - v(vcm)
+let inp_vcm = v(inp) - v(vcm)
+meas tran vout find out_vcm at=15u
+meas tran vin find inp_vcm at=15u
 let vos_mv = (vout/16 - vin)*1e3
-print vos_mv
+echo "vos_mv = $&vos_mv"
 .endc
 .end

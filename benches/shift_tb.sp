@@ -8,7 +8,7 @@ vbuf buf_vdd 0 {dvdd}
 * drive input through a core buffer
 vstim stim 0 pwl(0 0 2u 0 2.001u {dvdd} 4u {dvdd} 4.001u 0)
 xbuf in stim buf_vdd 0 sg13g2_buf_2
-xdut in out out_b dvdd 0 avdd 0 pga_shift
+xdut in out out_b avdd 0 pga_shift
 cout out 0 50f
 cout_b out_b 0 50f
 
@@ -16,7 +16,7 @@ cout_b out_b 0 50f
 vramp ramp_avdd 0 pwl(0 0 10u {vdd})
 vdead dead_dvdd 0 0
 xdead_buf dead_in 0 dead_dvdd 0 sg13g2_buf_2
-xdead dead_in dead_out dead_out_b dead_dvdd 0 ramp_avdd 0 pga_shift
+xdead dead_in dead_out dead_out_b ramp_avdd 0 pga_shift
 cdead_out dead_out 0 50f
 cdead_out_b dead_out_b 0 50f
 

@@ -25,6 +25,9 @@ def closed_loop_gains(expected, source, inp, vcm, out):
     Returns (expected gain, measured gain, error in %) for each code.
     """
     results = []
+    # Round the expected gain, because linearized records carry interpolation
+    # residue near 1e-10 on every plateau.
+    expected = np.round(np.asarray(expected, dtype=float), 6)
     runs = constant_runs(expected, source)
     plateaus = [run for run in runs if run[1] - run[0] > 1]
     position = 0

@@ -6,12 +6,12 @@
 
 * control logic and level shifters
 xctrl gain0 gain1 gain2 gain3 gain4 pd s0 s1 s2 s3 s4 en_core dvdd dvss pga_ctrl
-xsh0 s0 sel0 sel0_b dvdd dvss avdd avss pga_shift
-xsh1 s1 sel1 sel1_b dvdd dvss avdd avss pga_shift
-xsh2 s2 sel2 sel2_b dvdd dvss avdd avss pga_shift
-xsh3 s3 sel3 sel3_b dvdd dvss avdd avss pga_shift
-xsh4 s4 sel4 sel4_b dvdd dvss avdd avss pga_shift
-xshen en_core en en_b dvdd dvss avdd avss pga_shift
+xsh0 s0 sel0 sel0_b avdd avss pga_shift
+xsh1 s1 sel1 sel1_b avdd avss pga_shift
+xsh2 s2 sel2 sel2_b avdd avss pga_shift
+xsh3 s3 sel3 sel3_b avdd avss pga_shift
+xsh4 s4 sel4 sel4_b avdd avss pga_shift
+xshen en_core en en_b avdd avss pga_shift
 
 * bias and amplifier
 xbias ibias vbp vbpo en en_b avdd avss pga_bias

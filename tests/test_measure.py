@@ -78,6 +78,15 @@ def test_worst_error_in_both_orders(order):
     assert worst == pytest.approx(0.3, abs=1e-6)
 
 
+def test_interpolation_residue_in_the_code():
+    print("  expected gain off by 2e-11 on its second level, as linearize leaves it")
+    columns = gain_record([(1, 1.0), (2, 2.0)])
+    columns[1] = columns[1].astype(float)
+    columns[1][50:100] -= 2e-11
+    results = measure.closed_loop_gains(*columns[1:])
+    assert [ideal for ideal, _, _ in results] == [1, 2]
+
+
 def test_code_with_one_level_fails():
     columns = gain_record([(1, 1.0), (2, 2.0)])
     keep = np.arange(len(columns[0])) < 150
