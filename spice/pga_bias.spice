@@ -2,18 +2,18 @@
 .subckt pga_bias ibias vbp vbpo en en_b avdd avss
 
 * input diode stack
-xn0c ibias ibias nb avss sg13_hv_nmos w=5u l=4u
-xn0 nb nb avss avss sg13_hv_nmos w=5u l=4u
+xn0c ibias ibias nb avss sg13_hv_nmos w=5u l=4u $ stacked diode sets the cascode gates
+xn0 nb nb avss avss sg13_hv_nmos w=5u l=4u $ unit of the tree, L of 4 um for matching
 
 * cascoded nmos mirror, 10 uA and 20 uA
-xn1 x1 nb avss avss sg13_hv_nmos w=5u l=4u
+xn1 x1 nb avss avss sg13_hv_nmos w=5u l=4u $ 10 uA
 xn1c vbp ibias x1 avss sg13_hv_nmos w=5u l=4u
-xn2 x2 nb avss avss sg13_hv_nmos w=10u l=4u ng=2
+xn2 x2 nb avss avss sg13_hv_nmos w=10u l=4u ng=2 $ 20 uA
 xn2c vbpo ibias x2 avss sg13_hv_nmos w=10u l=4u ng=2
 
 * pmos diodes for the tail and output source
-xp1 vbp vbp avdd avdd sg13_hv_pmos w=100u l=1u ng=10
-xp2 vbpo vbpo avdd avdd sg13_hv_pmos w=5u l=1u
+xp1 vbp vbp avdd avdd sg13_hv_pmos w=100u l=1u ng=10 $ quarter of the tail, same L
+xp2 vbpo vbpo avdd avdd sg13_hv_pmos w=5u l=1u $ twelfth of the output source, same L
 
 * power-down clamps
 xn8 ibias en_b avss avss sg13_hv_nmos w=1u l=0.45u

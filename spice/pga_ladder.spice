@@ -2,6 +2,8 @@
 .subckt pga_ladder out t2 t4 t8 t16 vcm avss
 
 * out to t2, eight units
+* Every unit is 5.2 um by 40 um, 2 kohm, so each ratio is a count of equal units
+* and W L of 208 um2 keeps the unit sigma near 0.1 %.
 xr1 out a1 avss rppd w=5.2u l=40u
 xr2 a1 a2 avss rppd w=5.2u l=40u
 xr3 a2 a3 avss rppd w=5.2u l=40u
