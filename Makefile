@@ -22,6 +22,8 @@ pytest: ctrl
 	$(PYTHON) -m pytest -v tests
 
 signoff: ctrl
+	@echo "signoff: open items in signoff/pending"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  signoff run $$config || exit 1; \
