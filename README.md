@@ -75,9 +75,9 @@ make sim     # func and thd benches at the typical corner, spectrum in build/spe
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make crossings` runs the block benches and the func, wake and pd benches at six corners beyond the locked three (ss and sf at 3.6 V and -40 C with dvdd at 1.08 V, ff and fs at 3.0 V and 105 C, and the passives at the opposite corner of the devices). It is not part of CI. Its table is written to build/crossings/spec/table.md.
+`make crossings` runs the block benches and the func, wake and pd benches at six corners beyond the locked three (ss and sf at 3.6 V and -40 C with dvdd at 1.08 V, ff and fs at 3.0 V and 105 C, and the passives at the opposite corner of the devices). It is not part of CI. Its table is written to build/crossings/spec/table.md, and the results of its last run are in doc/crossings.rst.
 
-Everything that is not met or not built yet is listed in signoff/pending, which CI prints.
+Everything that is not met or not built yet is listed in signoff/pending, which CI prints. The review of the plan and the failures met while building the macro are kept in doc/design_review.rst and doc/failures.rst.
 
 ## Benches
 
