@@ -22,9 +22,6 @@ lclose fb_taps fb_amp 1k
 iamp 0 fb_amp dc 0 ac 0
 itaps 0 fb_taps dc 0 ac 0
 
-* shunt every node with 1 Tohm for the operating point at -40 C
-.option rshunt=1e12
-
 .control
 set num_threads=1
 

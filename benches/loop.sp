@@ -20,11 +20,6 @@ vlpd logicpd 0 0
 vsig sig 0 {vdd/2}
 .csparam logic_high={dvdd}
 
-* shunt every node with 1 Tohm
-* The operating point fails at the slow corner without it, because the cut-off
-* stacks of the logic cells leave nodes with almost no conductance at -40 C.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -35,7 +35,5 @@ if abs(f_last - 100e3) < 1
 else
   echo "noise: error, no point at 100 kHz"
 end
-setplot noise2
-display
 .endc
 .end

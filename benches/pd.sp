@@ -6,7 +6,7 @@ power-down current testbench
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
-* macro at gain 4, powered down at 1 us
+* macro powered down at gain 4
 xdut avdd 0 dvdd 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd apatite_gain
 xpins 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd sig logic0 logic1 logic2 logic3 logic4 logicpd bench_pins
 vl0 logic0 0 0
@@ -14,16 +14,11 @@ vl1 logic1 0 0
 vl2 logic2 0 {dvdd}
 vl3 logic3 0 0
 vl4 logic4 0 0
-vlpd logicpd 0 pwl(0 0 1u 0 1.005u {dvdd})
+vlpd logicpd 0 {dvdd}
 vsig sig 0 {vdd/2}
-
-* start active
-* The operating point is taken with the amplifier on, because in power-down
-* the tail and the feedback node float and the solver fails at -40 C.
 
 .control
 set num_threads=1
-echo "pd: transient, 30 us, power-down from 1 us"
 tran 10n 30u 0 100n
 meas tran iavdd avg i(vavdd) from=20u to=30u
 meas tran idvdd avg i(vdvdd) from=20u to=30u

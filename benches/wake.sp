@@ -17,15 +17,12 @@ vl3 logic3 0 0
 vl4 logic4 0 0
 vsig sig 0 {vmid+0.25}
 
-* power down at 1 us and release at 11 us
-* The run starts active, because the operating point in power-down has
-* floating nodes and falls back to a transient at -40 C.
-vlpd logicpd 0 pwl(0 0 1u 0 1.005u {dvdd} 11u {dvdd} 11.005u 0)
+* release power-down at 5 us
+vlpd logicpd 0 pwl(0 {dvdd} 5u {dvdd} 5.005u 0)
 
 .control
 set num_threads=1
-echo "wake: transient, 19 us, released at 11 us"
-tran 2n 19u 0 5n
+tran 2n 13u 0 5n
 linearize v(pd) v(out)
 set wr_singlescale
 set wr_vecnames

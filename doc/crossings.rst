@@ -52,7 +52,7 @@ The locked corners pair the slow devices with 3.0 V and -40 C and the fast devic
 Results
 -------
 
-The figures below are from one run of ``make crossings`` on the schematic. Every row held at every crossing.
+The figures below are from one run of ``make crossings`` on the schematic. Every row held at every crossing. The 1 Tohm node shunts of the configuration are included, so the currents err on the high side.
 
 .. list-table::
    :header-rows: 1
@@ -75,20 +75,20 @@ The figures below are from one run of ``make crossings`` on the schematic. Every
      - 0.156
    * - wake_g4 (us)
      - 5
-     - 0.685
-     - 0.667
+     - 0.747
+     - 0.701
      - 0.729
-     - 0.753
-     - 0.625
-     - 0.825
+     - 0.757
+     - 0.677
+     - 0.837
    * - ipd (uA)
      - 1
-     - 0.0006
-     - 0.0007
-     - 0.084
+     - 0.0009
+     - 0.0011
+     - 0.083
      - 0.011
-     - 0.0006
-     - 0.099
+     - 0.0008
+     - 0.098
    * - a0_ladder (dB)
      - 80 at least
      - 88.4
@@ -115,12 +115,12 @@ The figures below are from one run of ``make crossings`` on the schematic. Every
      - 12.8
    * - shift_safe_current (nA)
      - 10
-     - 0.00001
-     - 0.0004
-     - 0.38
-     - 0.15
-     - 0.00001
-     - 0.49
+     - 0.079
+     - 0.080
+     - 0.45
+     - 0.22
+     - 0.066
+     - 0.57
    * - fb_cap (pF)
      - 0.8
      - 0.703

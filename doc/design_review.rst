@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed against the specification before the circuits were designed, and a second review of the plan followed. Each entry below is a fault that could be shown with a failing case. The plan was corrected for every one, and no limit was eased. "Covered by" names the row or run that shows the fix holds. Rows are judged by ``signoff run signoff/apatite_gain.toml`` at the typical, slow and fast corners. Runs marked as later are not built yet and stand in signoff/pending.
+The plan of the macro was reviewed against the specification before the circuits were designed, and a second review of the plan followed. Each entry below is a fault that could be shown with a failing case. The plan was corrected for every one, and no limit was eased. "Covered by" names the row or run that shows the fix holds. Rows are judged by ``signoff run signoff/apatite_gain.toml`` at the typical, slow and fast corners, and every figure quoted below is from one such run on the schematic. Runs marked as later are not built yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of the macro was reviewed against the specification before the circuits
      - A register clock left running in power-down makes about 15 flip-flops draw some 20 uA from dvdd at the fast corner. Logic simulated as an ideal cosimulation draws nothing, so the bench cannot see it.
      - ipd fails on silicon while CI passes
      - The macro has no clock. pga_ctrl is combinational and is simulated as its synthesised standard-cell netlist on the cells' transistors, powered from dvdd. The bench's pin buffers have their own supply.
-     - ipd row (pd bench, logic as transistors), 0.099 uA at fast
+     - ipd row (pd bench, logic as transistors), 0.098 uA at fast
    * - 2
      - At gain 2 and 2 Vpp the input peaks at 2.0 V. At 3.0 V, slow and cold a tail with 0.15 V of saturation voltage then leaves its saturation on every positive peak.
      - 2 Vpp lost at gain 2
@@ -70,5 +70,5 @@ The plan of the macro was reviewed against the specification before the circuits
    * - 12
      - Only gain 1 had a loop bench, while gain 2 sees the highest resistance at fb (8 kohm of ladder plus the gate). With 2 to 3 pF at fb its pole would sit near the crossover and leave 43 to 50 degrees.
      - margin at gain 2
-     - The loop bench runs all five gains at every corner. The measured fb capacitance is 0.70 pF, because the pair's gate capacitance goes mostly to the tail, which follows the input. The gain-2 pole then lies at 24.8 MHz at the slow corner, 5.7 times the 4.4 MHz crossover, so Rt stays at 32 kohm.
+     - The loop bench runs all five gains at every corner. The measured fb capacitance is 0.70 pF, because the pair's gate capacitance goes mostly to the tail, which follows the input. The gain-2 pole then lies at 24.8 MHz at the slow corner (fb_cap bench), 5.7 times the 4.4 MHz crossover (loop bench), so Rt stays at 32 kohm.
      - pm_all_gains row (lowest 67.4 degrees at gain 1, gain 2 at 71.1 degrees or more) and fb_cap row

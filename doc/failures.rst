@@ -4,7 +4,7 @@ Design failures
 Each failure met while the macro was built is kept here with its cause and fix.
 
 Open-loop gain read 57 dB
-   The first amp_tb run gave an A0 of 57 dB. The ladder's current returned through the 50 ohm vcm source, and the bench's input resistor tied inp to the same pin, so the bench closed a positive-feedback path from out to inp. A0 is now measured with the vcm source resistance set to 1 mohm, which gave 80.8 dB, and longer mirror and output devices (L of 4 um and 2 um) raised it to 84 to 88 dB.
+   The first amp_tb run at the typical corner gave an A0 of 57 dB. The ladder's current returned through the 50 ohm vcm source, and the bench's input resistor tied inp to the same pin, so the bench closed a positive-feedback path from out to inp. A0 is now measured with the vcm source resistance set to 1 mohm, which gave 80.8 dB, and longer mirror and output devices (L of 4 um and 2 um) raised it to 84 to 88 dB.
 
 Synthesis check without the cell library
    Yosys's check of the mapped control logic failed until the Liberty file was read with ``read_liberty -lib`` before it.
@@ -24,11 +24,11 @@ Sample times rounded in the THD record
 Gain codes split by interpolation residue
    The func record's expected gain, after ``linearize``, carried residues near 1e-10, so two levels of one code did not compare equal and the gain-1 code was reported with only one input level. The expected gain is now rounded before the plateaus are paired.
 
-Operating point failed in the loop bench at the slow corner
-   At -40 C the cut-off stacks of the logic cells leave nodes with almost no conductance, and gmin and source stepping both failed. The loop and fb_cap benches now shunt every node with 1 Tohm, which is far below every conductance that the AC result rests on.
+Operating point failed at -40 C
+   The loop bench at the slow corner and the pd bench at 3.6 V, slow, failed their operating points, and the wake bench converged only by the transient fallback. With the control logic replaced by resistors the same decks converged at once, so the logic cells' transistors cause it, in active mode and in power-down alike. Every simulation now shunts each node with 1 Tohm, through the options of the sign-off configuration. The shunts add under 1 nA to the power-down current (0.0977 uA against 0.0968 uA in the pd bench at the fast corner), which errs on the high side.
 
-Operating point failed in power-down at -40 C
-   The pd bench at 3.6 V, slow, failed its operating point, and the wake bench converged only by the transient fallback, because in power-down the tail and the feedback node float. Both benches now start active, power down at 1 us and take their figures after that.
+Plotting package missing
+   The spectrum plot of ``make sim`` failed on a fresh machine, because matplotlib was not in requirements.txt. It is listed there now.
 
 meas in the noise and offset benches
    ngspice's ``meas`` works neither on a noise analysis nor on a difference vector such as ``v(out,vcm)``. The noise bench now reads the last point of a sweep that ends at 100 kHz and checks that it is 100 kHz, and the offset bench forms the difference with ``let`` first.

@@ -3,7 +3,7 @@
 
 * tail and input pair
 xm7 tail vbp avdd avdd sg13_hv_pmos w=400u l=1u ng=40 $ 4x the bias diode, 40 uA with a saturation voltage near 0.1 V
-xm1 n1 fb tail tail sg13_hv_pmos w=200u l=1u ng=20 $ IC near 0.15 at 20 uA, W L of 200 um2 for offset
+xm1 n1 fb tail tail sg13_hv_pmos w=200u l=1u ng=20 $ gm/Id of 14 to 19 /V at 20 uA, W L of 200 um2 for offset
 xm2 n2 inp tail tail sg13_hv_pmos w=200u l=1u ng=20 $ body at the tail, which keeps Vgs low at 2 V input
 
 * mirror load
@@ -15,7 +15,7 @@ xm6 out vbpo avdd avdd sg13_hv_pmos w=60u l=1u ng=12 $ 12x the 20 uA diode, 240 
 xm5 out n2 avss avss sg13_hv_nmos w=300u l=2u ng=30 $ 12x the W/L of xm3 at its Vgs, so no systematic offset
 
 * compensation
-xrc n2 nc avss rppd w=2u l=5.4u $ 700 ohm, 1/gm5 of the fast corner
+xrc n2 nc avss rppd w=2u l=5.4u $ 700 ohm, above 1/gm5 at every corner (494 ohm at fast), so the zero stays in the left half-plane
 xcc out nc cap_cmim w=63.2u l=63.2u $ 6 pF from eq. 1.37 with C1 near 1.5 pF
 xcb out avss cparasitic c=50f $ bottom plate of xcc
 

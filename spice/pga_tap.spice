@@ -7,7 +7,7 @@ xpass_p tap gate_p fb avdd sg13_hv_pmos w=30u l=0.4u ng=6 $ under 500 ohm up to 
 
 * drive pmos gate, fast off
 xopen_p gate_p sel avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 $ strong, opens the gate in about 3 ns
-xclose_n gate_p sel avss avss sg13_hv_nmos w=0.3u l=6u ng=1 $ weak, closes 10 ns after the other tap opens
+xclose_n gate_p sel avss avss sg13_hv_nmos w=0.3u l=6u ng=1 $ weak, closes at least 9 ns after the other tap opens
 
 * drive nmos gate, fast off
 xopen_n gate_n gate_p avss avss sg13_hv_nmos w=1u l=0.45u ng=1 $ strong, opens the gate in about 3 ns

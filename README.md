@@ -27,7 +27,7 @@ The amplifier is a two-stage Miller op-amp sized by the degrees of freedom of "O
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the kit's junction areas and estimated wire loads, in the run `signoff run signoff/apatite_gain.toml` at the typical, slow and fast corners of the locked limits. The worst corner is named. The current verdict is SIGNOFF OPEN, because the parts in signoff/pending are not built yet.
+Every figure below comes from the schematic (no block is drawn yet), with the kit's junction areas and estimated wire loads. All are from one run of `signoff run signoff/apatite_gain.toml`, as `make test` makes it, at the typical, slow and fast corners of the locked limits. The worst corner is named. The current verdict is SIGNOFF OPEN, because the parts in signoff/pending are not built yet.
 
 | row | limit | worst figure | at |
 |---|---|---|---|
@@ -37,8 +37,8 @@ Every figure below comes from the schematic (no block is drawn yet), with the ki
 | phase margin, gain 1, 5 pF (pm_gain1) | 55 deg | 67.4 deg | fast |
 | phase margin, lowest of the five gains (pm_all_gains) | 55 deg | 67.4 deg (gain 2: 71.1 deg) | fast |
 | input noise, 100 kHz, gain 16 (noise_g16) | 25 nV/rtHz | 16.8 nV/rtHz | fast |
-| wake-up, gain 4 (wake_g4) | 5 us | 0.72 us | fast |
-| power-down current (ipd) | 1 uA | 0.099 uA | fast |
+| wake-up, gain 4 (wake_g4) | 5 us | 0.75 us | slow |
+| power-down current (ipd) | 1 uA | 0.098 uA | fast |
 | active current (iactive) | 0.8 mA | 0.317 mA | tt |
 | gain error, gains 1 to 16 (function) | 0.5 % | 0.113 % | fast |
 | gain error, 10 mismatch samples (function_mismatch) | 0.5 % | 0.234 % | tt |
@@ -47,7 +47,7 @@ Every figure below comes from the schematic (no block is drawn yet), with the ki
 | open-loop gain with the ladder (a0_ladder) | 80 dB | 84.0 dB | fast |
 | tap gate on-resistance, 0.5 to 2.5 V (tap_ron) | 500 ohm | 361 ohm | slow |
 
-THD at 10 kHz and the gain-1 phase margin are rows of the extracted core. They are met here on the schematic only, and they stay open until pga_amp is drawn. The output spectrum of the 10 kHz THD run at the typical corner is shown below.
+THD at 10 kHz and the gain-1 phase margin are rows of the extracted core. They are met here on the schematic only, and they stay open until pga_amp is drawn. The output spectrum below is from the thd bench at the typical corner, as `make sim` runs it.
 
 ![Output spectrum at gain 4, 10 kHz, 2 Vpp, typical corner](doc/spectrum_tt.png)
 
@@ -91,8 +91,8 @@ Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.
 | step | settling of 1 V output steps at gain 4, band of 1 mV | 8.3 s |
 | loop | Tian probe at the inverting input, gains 1 to 16 | 4.4 s |
 | noise | .noise at gain 16, input referred at 100 kHz | 1.3 s |
-| wake | settling after pd is released at the pin, gain 4 | 8.1 s |
-| pd | avdd and dvdd current in power-down, averaged over 10 us | 2.3 s |
+| wake | settling after pd is released at the pin, gain 4 | 6.5 s |
+| pd | avdd and dvdd current in power-down, averaged over 10 us | 1.8 s |
 | supply | active avdd and dvdd current | 1.9 s |
 | offset | output offset at gain 16 divided by 16, one mismatch sample a run | 2.0 s |
 | amp_tb | open-loop gain of pga_amp with pga_bias and the ladder | 0.9 s |
@@ -101,4 +101,4 @@ Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.
 | ctrl_spice | synthesised pga_ctrl on the cells' transistors over every input code | 8.4 s |
 | fb_cap | capacitance at the inverting input and the feedback pole at gain 2 | 1.9 s |
 
-The whole `signoff run` of the configuration took 57 s of wall time on 8 cores.
+The spec check of the whole `signoff run` took 51 s of wall time on 8 cores.
