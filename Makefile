@@ -4,12 +4,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 .PHONY: all sim test pytest signoff clean
-all: ctrl
+all: ctrl layout
 
 include mk/*.mk
 
 # Main figures at the typical corner
-sim: ctrl
+sim: ctrl layout
 	signoff sim signoff/apatite_gain.toml func --corner tt
 	signoff sim signoff/apatite_gain.toml thd --corner tt
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/apatite_gain.sim.thd/spec/thd/tt/thd_record.txt 10e3 build/spectrum_tt.png
@@ -18,10 +18,10 @@ sim: ctrl
 # Unit tests, then sign-off of every configuration
 test: pytest signoff
 
-pytest: ctrl
+pytest: ctrl layout
 	$(PYTHON) -m pytest -v tests
 
-signoff: ctrl
+signoff: ctrl layout
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
