@@ -16,7 +16,7 @@ rinp vcm inp 1k
 
 * device under test
 xbias ibias vbp vbpo en en_b avdd 0 pga_bias
-xamp inp fb out vbp vbpo en en_b avdd 0 pga_amp
+xamp inp fb out vbp vbpo en_b avdd 0 pga_amp
 xlad out t2 t4 t8 t16 vcm 0 pga_ladder
 cload out 0 5p
 

@@ -3,12 +3,126 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from record import read_table
+
+ECHOED_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+
+
+def inversion_coefficient(gm_over_id, slope, celsius):
+    """Inversion coefficient from gm/Id by the EKV interpolation.
+
+    gm/Id = 2 / (n UT (1 + sqrt(1 + 4 IC))), solved for IC.
+    """
+    thermal = BOLTZMANN_OVER_CHARGE * (celsius + 273.15)
+    reduced = gm_over_id * slope * thermal
+    if not 0 < reduced < 1:
+        raise ValueError(f"gm/Id of {gm_over_id:.3f} /V is outside the weak-to-strong range for n of {slope:.3f}")
+    return ((2 / reduced - 1) ** 2 - 1) / 4
+
+
+def mirror_inversion(points, step=0.01):
+    """Mirror inversion from two operating points with the currents stepped by +-step.
+
+    points holds celsius, mirror_high, mirror_low (xm3's Vgs) and replica_high,
+    replica_low (a weakly inverted diode whose gm/Id gives the slope factor).
+    """
+    spread = math.log((1 + step) / (1 - step))
+    mirror = points["mirror_high"] - points["mirror_low"]
+    replica = points["replica_high"] - points["replica_low"]
+    if mirror <= 0 or replica <= 0:
+        raise ValueError("a diode voltage fell when its current rose")
+    thermal = BOLTZMANN_OVER_CHARGE * (points["celsius"] + 273.15)
+    slope = 1 / (thermal * spread / replica)
+    gm_over_id = spread / mirror
+    return gm_over_id, slope, inversion_coefficient(gm_over_id, slope, points["celsius"])
+
+
+def first_crossing(frequency, magnitude, level):
+    """First frequency at which magnitude falls to level, interpolated in log-log."""
+    if magnitude[0] <= level:
+        raise ValueError(f"magnitude starts at or below {level:.4g}")
+    below = np.nonzero(magnitude <= level)[0]
+    if len(below) == 0:
+        raise ValueError(f"magnitude never falls to {level:.4g}")
+    k = below[0]
+    weight = math.log(magnitude[k - 1] / level) / math.log(magnitude[k - 1] / magnitude[k])
+    return math.exp(math.log(frequency[k - 1]) + weight * math.log(frequency[k] / frequency[k - 1]))
+
+
+def sample_at(frequency, values, target):
+    k = int(np.argmin(np.abs(np.log(frequency / target))))
+    if abs(math.log(frequency[k] / target)) > 0.1:
+        raise ValueError(f"record has no point near {target:g} Hz")
+    return frequency[k], values[k]
+
+
+def second_stage(frequency, z11, z21, z12, z22, low_hz=100.0, mid_hz=1e6):
+    """Elements of the second stage's small-signal circuit ("Operational
+    amplifiers", section 1.3, Fig. 1.6) from its two-port impedances between
+    the first-stage output (port 1) and the output (port 2).
+    """
+    impedance = np.stack([np.stack([z11, z12], axis=-1), np.stack([z21, z22], axis=-1)], axis=-2)
+    admittance = np.linalg.inv(impedance)
+    y11, y12 = admittance[:, 0, 0], admittance[:, 0, 1]
+    y21, y22 = admittance[:, 1, 0], admittance[:, 1, 1]
+
+    # Read conductances at the lowest frequency, capacitances in mid-band
+    _, low_first = sample_at(frequency, y11 + y12, low_hz)
+    _, low_second = sample_at(frequency, y22 + y12, low_hz)
+    _, low_gm = sample_at(frequency, y21 - y12, low_hz)
+    mid, first = sample_at(frequency, y11 + y12, mid_hz)
+    _, second = sample_at(frequency, y22 + y12, mid_hz)
+    _, bridge = sample_at(frequency, -y12, mid_hz)
+    omega = 2 * math.pi * mid
+    elements = {
+        "g1": low_first.real, "c1": first.imag / omega,
+        "g2": low_second.real, "c2": second.imag / omega,
+        "gm": low_gm.real,
+        "rc": (1 / bridge).real, "cc": -1 / (omega * (1 / bridge).imag),
+    }
+    if elements["gm"] <= 0:
+        raise ValueError(f"second-stage transconductance is {elements['gm']:.4g} S, the stage does not invert")
+    for name in ("g1", "c1", "g2", "c2", "cc"):
+        if elements[name] <= 0:
+            raise ValueError(f"{name} came out as {elements[name]:.4g}, which no passive stage gives")
+    return elements
+
+
+def stage_poles(elements):
+    """Pole frequencies of the second stage, lowest first.
+
+    The poles are the roots of (1 + s Rc Cc)(G1 + s C1)(G2 + s C2)
+    + s Cc (G1 + G2 + gm + s (C1 + C2)), the determinant of its admittance
+    matrix, of which eq. 1.33 gives the approximations.
+    """
+    e = elements
+    loaded = np.polymul(np.polymul([e["rc"] * e["cc"], 1], [e["c1"], e["g1"]]), [e["c2"], e["g2"]])
+    bridge = np.polymul([e["cc"], 0], [e["c1"] + e["c2"], e["g1"] + e["g2"] + e["gm"]])
+    roots = np.roots(np.polyadd(loaded, bridge))
+    return sorted(abs(root) / (2 * math.pi) for root in roots)
+
+
+def read_operating_points(path, prefix="amp_poles_op"):
+    points = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == prefix:
+            if len(fields) != 3 or not ECHOED_NUMBER.fullmatch(fields[2]):
+                raise ValueError(f"{path}: garbled operating point line {line!r}")
+            points[fields[1]] = float(fields[2])
+    missing = {"celsius", "mirror_high", "mirror_low", "replica_high", "replica_low"} - set(points)
+    if missing:
+        raise ValueError(f"{path}: no operating point for {', '.join(sorted(missing))}")
+    return points
 
 
 def constant_runs(*columns):
@@ -198,14 +312,52 @@ def report_loop(arguments):
     print(f"pm_min_deg = {min(margins):.3f}")
 
 
+def complex_columns(path, pairs):
+    names = [name for pair in pairs for name in pair]
+    table = read_table(path, names, scale="frequency")
+    return table["frequency"], [table[real] + 1j * table[imaginary] for real, imaginary in pairs]
+
+
+def report_poles(arguments):
+    folder = run_folder() if arguments.record is None else Path(arguments.record)
+    gm_over_id, slope, inversion = mirror_inversion(read_operating_points(folder / "run.log"))
+    print(f"poles: mirror gm/Id {gm_over_id:.3f} /V, slope factor {slope:.3f} from the weakly inverted replica")
+    print(f"mirror_ic = {inversion:.3f}")
+
+    frequency, (gain,) = complex_columns(folder / "poles_gain.txt", [("ar", "ai")])
+    unity = first_crossing(frequency, np.abs(gain), 1.0)
+    mirror_frequency, (mirror,) = complex_columns(folder / "poles_mirror.txt", [("zr", "zi")])
+    mirror_pole = first_crossing(mirror_frequency, np.abs(mirror), abs(mirror[0]) / math.sqrt(2))
+
+    first_frequency, (z11, z21) = complex_columns(folder / "poles_first.txt", [("z11r", "z11i"), ("z21r", "z21i")])
+    out_frequency, (z12, z22) = complex_columns(folder / "poles_out.txt", [("z12r", "z12i"), ("z22r", "z22i")])
+    if len(first_frequency) != len(out_frequency) or np.any(first_frequency != out_frequency):
+        raise ValueError("the two second-stage records have different frequencies")
+    elements = second_stage(first_frequency, z11, z21, z12, z22)
+    dominant, output, third = stage_poles(elements)
+    print(f"poles: C1 {elements['c1'] * 1e12:.3f} pF, C2 {elements['c2'] * 1e12:.3f} pF, "
+          f"Cc {elements['cc'] * 1e12:.3f} pF, Rc {elements['rc']:.1f} ohm, gm5 {elements['gm'] * 1e3:.3f} mS")
+    print(f"poles: dominant {dominant / 1e3:.3f} kHz, output {output / 1e6:.3f} MHz, third {third / 1e6:.1f} MHz")
+    print(f"unity_mhz = {unity / 1e6:.4f}")
+    print(f"output_pole_mhz = {output / 1e6:.4f}")
+    print(f"mirror_pole_mhz = {mirror_pole / 1e6:.4f}")
+    print(f"output_pole_ratio = {output / unity:.4f}")
+    print(f"mirror_pole_ratio = {mirror_pole / unity:.4f}")
+    print(f"c1_pf = {elements['c1'] * 1e12:.4f}")
+    print(f"cc_pf = {elements['cc'] * 1e12:.4f}")
+    print(f"rc_ohm = {elements['rc']:.2f}")
+    print(f"gm5_inverse_ohm = {1 / elements['gm']:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure a bench record")
-    parser.add_argument("measurement", choices=["gain", "step", "wake", "loop"])
-    parser.add_argument("--record", help="record file (default: in $SIGNOFF_DIR)")
+    parser.add_argument("measurement", choices=["gain", "step", "wake", "loop", "poles"])
+    parser.add_argument("--record", help="record file, or the run folder for poles (default: $SIGNOFF_DIR)")
     parser.add_argument("--band", type=float, default=1e-3, help="settling band in volts")
     parser.add_argument("--gains", type=int, nargs="+", default=[1, 2, 4, 8, 16])
     arguments = parser.parse_args(argv)
-    report = {"gain": report_gain, "step": report_step, "wake": report_wake, "loop": report_loop}
+    report = {"gain": report_gain, "step": report_step, "wake": report_wake, "loop": report_loop,
+              "poles": report_poles}
     try:
         report[arguments.measurement](arguments)
     except (OSError, ValueError, RuntimeError) as error:

@@ -1,31 +1,24 @@
 * pga_amp two-stage Miller amplifier
-.subckt pga_amp inp fb out vbp vbpo en en_b avdd avss
+.subckt pga_amp inp fb out vbp vbpo en_b avdd avss
 
 * tail and input pair
-xm7 tail vbp avdd avdd sg13_hv_pmos w=400u l=1u ng=40 $ 4x the bias diode, 40 uA with a saturation voltage near 0.1 V
-xm1 n1 fb tail tail sg13_hv_pmos w=200u l=1u ng=20 $ gm/Id of 14 to 19 /V at 20 uA, W L of 200 um2 for offset
-xm2 n2 inp tail tail sg13_hv_pmos w=200u l=1u ng=20 $ body at the tail, which keeps Vgs low at 2 V input
+xm7 tail vbp avdd avdd sg13_hv_pmos w=400u l=1u ng=40 $ 4x the bias diode, 40 uA, saturation voltage of 0.105 V at slow
+xm1 n1 fb tail tail sg13_hv_pmos w=240u l=1u ng=24 $ IC of 0.53 to 0.92 (sizing script), 240 um2 for offset and flicker noise
+xm2 n2 inp tail tail sg13_hv_pmos w=240u l=1u ng=24 $ body at the tail, which keeps Vgs low at 2 V input
 
 * mirror load
-xm3 n1 n1 avss avss sg13_hv_nmos w=50u l=4u ng=4 $ strong inversion, F near 0.5, L of 4 um for first-stage gain
-xm4 n2 n1 avss avss sg13_hv_nmos w=50u l=4u ng=4 $ matches xm3
+xm3 n1 n1 avss avss sg13_hv_nmos w=12u l=3u ng=2 $ IC of 12.7 at fast, 17.5 at tt, 26.1 at slow (amp_poles); 36 um2 keeps its pole at 8x the loop crossover
+xm4 n2 n1 avss avss sg13_hv_nmos w=12u l=3u ng=2 $ matches xm3
 
 * output stage
 xm6 out vbpo avdd avdd sg13_hv_pmos w=60u l=1u ng=12 $ 12x the 20 uA diode, 240 uA
-xm5 out n2 avss avss sg13_hv_nmos w=300u l=2u ng=30 $ 12x the W/L of xm3 at its Vgs, so no systematic offset
+xm5 out n2 avss avss sg13_hv_nmos w=50u l=1u ng=10 $ short for a small C1 (0.26 pF in amp_poles), Vgs of xm3 at 240 uA and mid-rail
 
 * compensation
-xrc n2 nc avss rppd w=2u l=5.4u $ 700 ohm, above 1/gm5 at every corner (494 ohm at fast), so the zero stays in the left half-plane
-xcc out nc cap_cmim w=63.2u l=63.2u $ 6 pF from eq. 1.37 with C1 near 1.5 pF
-xcb out avss cparasitic c=50f $ bottom plate of xcc
+xrc n2 nc avss rppd w=2u l=6.06u $ 744 ohm against 1/gm5 of 734 ohm at fast (amp_poles), so the zero stays in the left half-plane
+xcc out nc cap_cmim w=54.19u l=54.19u $ eq. 1.37 with sigma of 3 at fast; amp_poles measures the output pole at 3.7x the crossover there
 
 * power-down clamps
 xm8 n1 en_b avss avss sg13_hv_nmos w=1u l=0.45u
 xm9 n2 en_b avss avss sg13_hv_nmos w=1u l=0.45u
-
-* wire loads
-xw1 tail avss cparasitic c=20f
-xw2 n1 avss cparasitic c=10f
-xw3 n2 avss cparasitic c=15f
-xw4 out avss cparasitic c=30f
 .ends pga_amp

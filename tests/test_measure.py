@@ -247,3 +247,137 @@ def test_script_fails_on_a_garbled_record(tmp_path):
     result = run_script(tmp_path, "wake")
     assert result.returncode != 0
     assert "fields" in result.stderr
+
+
+# Amplifier poles
+
+STAGE = {"g1": 1 / 1.3e6, "c1": 0.26e-12, "g2": 1 / 22e3, "c2": 5.3e-12,
+         "gm": 1.36e-3, "rc": 760.0, "cc": 3.4e-12}
+
+
+def stage_impedances(elements, frequency):
+    """Two-port impedances of the small-signal second stage, written from its nodal equations."""
+    e = elements
+    s = 2j * math.pi * frequency
+    bridge = s * e["cc"] / (1 + s * e["rc"] * e["cc"])
+    admittance = np.empty((len(frequency), 2, 2), dtype=complex)
+    admittance[:, 0, 0] = e["g1"] + s * e["c1"] + bridge
+    admittance[:, 0, 1] = -bridge
+    admittance[:, 1, 0] = e["gm"] - bridge
+    admittance[:, 1, 1] = e["g2"] + s * e["c2"] + bridge
+    impedance = np.linalg.inv(admittance)
+    return impedance[:, 0, 0], impedance[:, 1, 0], impedance[:, 0, 1], impedance[:, 1, 1]
+
+
+def sweep():
+    return np.logspace(2, 9, 281)
+
+
+def test_second_stage_elements_recovered():
+    frequency = sweep()
+    elements = measure.second_stage(frequency, *stage_impedances(STAGE, frequency))
+    for name, value in STAGE.items():
+        print(f"    {name}: {elements[name]:.5g} against {value:.5g}")
+        assert elements[name] == pytest.approx(value, rel=1e-3)
+
+
+def test_output_pole_against_eq_1_33():
+    print("  poles of the exact determinant against eq. 1.33, Rc at 1/gm")
+    e = dict(STAGE, rc=1 / STAGE["gm"])
+    dominant, output, third = measure.stage_poles(e)
+    series = 1 / (1 / e["c1"] + 1 / e["c2"])
+    approximate = e["gm"] / (e["c1"] + e["c2"]) / (1 + series / e["cc"]) / (2 * math.pi)
+    dominant_approximate = e["g1"] * e["g2"] / (e["gm"] * e["cc"]) / (2 * math.pi)
+    print(f"    output {output / 1e6:.3f} MHz against {approximate / 1e6:.3f}, "
+          f"dominant {dominant:.1f} Hz against {dominant_approximate:.1f}")
+    assert output == pytest.approx(approximate, rel=0.1)
+    assert dominant == pytest.approx(dominant_approximate, rel=0.1)
+    assert third > 10 * output
+
+
+def test_output_pole_follows_gm():
+    halved = dict(STAGE, gm=STAGE["gm"] / 2)
+    full = measure.stage_poles(STAGE)[1]
+    half = measure.stage_poles(halved)[1]
+    print(f"    output pole {full / 1e6:.2f} MHz, with gm halved {half / 1e6:.2f} MHz")
+    assert half / full == pytest.approx(0.5, rel=0.05)
+
+
+def test_inverted_stage_fails():
+    frequency = sweep()
+    flipped = dict(STAGE, gm=-STAGE["gm"])
+    with pytest.raises(ValueError, match="does not invert"):
+        measure.second_stage(frequency, *stage_impedances(flipped, frequency))
+
+
+def test_inversion_coefficient_known_answers():
+    print("  IC 0.25 gives gm/Id of 2/(n UT (1 + sqrt 2)), IC 12 gives 2/(n UT 8)")
+    thermal = 8.617333e-5 * 300.15
+    assert measure.inversion_coefficient(2 / (1.3 * thermal * (1 + math.sqrt(2))), 1.3, 27) == pytest.approx(0.25)
+    assert measure.inversion_coefficient(2 / (1.3 * thermal * 8), 1.3, 27) == pytest.approx(12)
+    assert measure.inversion_coefficient(2 / (1.3 * thermal * 8), 2.6, 27) < 4
+
+
+def operating_points(mirror_ic, slope=1.4, celsius=105.0, step=0.01):
+    thermal = 8.617333e-5 * (celsius + 273.15)
+    spread = math.log((1 + step) / (1 - step))
+    mirror_gmid = 2 / (slope * thermal * (1 + math.sqrt(1 + 4 * mirror_ic)))
+    return {"celsius": celsius,
+            "mirror_high": 0.9 + spread / mirror_gmid / 2, "mirror_low": 0.9 - spread / mirror_gmid / 2,
+            "replica_high": 0.3 + spread * slope * thermal / 2, "replica_low": 0.3 - spread * slope * thermal / 2}
+
+
+def test_mirror_inversion_from_points():
+    gm_over_id, slope, inversion = measure.mirror_inversion(operating_points(12.7))
+    print(f"    gm/Id {gm_over_id:.3f} /V, n {slope:.3f}, IC {inversion:.3f}")
+    assert slope == pytest.approx(1.4, rel=1e-9)
+    assert inversion == pytest.approx(12.7, rel=1e-9)
+
+
+def test_mirror_points_swapped_fail():
+    points = operating_points(12.7)
+    points["mirror_high"], points["mirror_low"] = points["mirror_low"], points["mirror_high"]
+    with pytest.raises(ValueError, match="fell"):
+        measure.mirror_inversion(points)
+
+
+def write_poles_run(folder, elements=STAGE, unity_hz=12e6, mirror_hz=86e6, log_lines=None):
+    frequency = sweep()
+    gain = unity_hz / (1j * frequency + 1e3)
+    mirror = 1 / (1.1e-4 * (1 + 1j * frequency / mirror_hz))
+    z11, z21, z12, z22 = stage_impedances(elements, frequency)
+    write_table(folder / "poles_gain.txt", ["frequency", "ar", "ai"], [frequency, gain.real, gain.imag])
+    write_table(folder / "poles_mirror.txt", ["frequency", "zr", "zi"], [frequency, mirror.real, mirror.imag])
+    write_table(folder / "poles_first.txt", ["frequency", "z11r", "z11i", "z21r", "z21i"],
+                [frequency, z11.real, z11.imag, z21.real, z21.imag])
+    write_table(folder / "poles_out.txt", ["frequency", "z12r", "z12i", "z22r", "z22i"],
+                [frequency, z12.real, z12.imag, z22.real, z22.imag])
+    points = operating_points(15.0)
+    lines = log_lines if log_lines is not None else [f"amp_poles_op {name} {value:.9f}" for name, value in points.items()]
+    (folder / "run.log").write_text("\n".join(["Circuit: amp_poles", *lines, ""]))
+
+
+def test_script_prints_the_poles(tmp_path):
+    write_poles_run(tmp_path)
+    result = run_script(tmp_path, "poles")
+    print(result.stdout)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["mirror_ic"]) == pytest.approx(15.0, rel=1e-4)
+    assert float(figures["unity_mhz"]) == pytest.approx(12.0, rel=0.01)
+    assert float(figures["mirror_pole_mhz"]) == pytest.approx(86.0, rel=0.01)
+    assert float(figures["cc_pf"]) == pytest.approx(3.4, rel=1e-3)
+
+
+def test_script_fails_on_a_missing_operating_point(tmp_path):
+    write_poles_run(tmp_path, log_lines=["amp_poles_op celsius 27", "amp_poles_op mirror_high 0.91"])
+    result = run_script(tmp_path, "poles")
+    assert result.returncode != 0
+    assert "no operating point" in result.stderr
+
+
+def test_script_fails_on_a_garbled_operating_point(tmp_path):
+    write_poles_run(tmp_path, log_lines=["amp_poles_op celsius 2x7"])
+    result = run_script(tmp_path, "poles")
+    assert result.returncode != 0
+    assert "garbled" in result.stderr
