@@ -3,18 +3,18 @@ pga_tap testbench
 * supplies
 vavdd avdd 0 {vdd}
 
-* switch under a 10 uA sink for on-resistance
+* switch under a 10 uA sink for on-resistance, no other tap selected
 vtap tap 0 1.5
-vsel sel 0 {vdd}
-xron tap fb sel avdd 0 pga_tap
+xron tap fb 0 avdd avdd avdd avdd avdd 0 pga_tap
 isink fb 0 10u
 
 * one tap opening and one closing at the same instant
+* Each tap watches the other's inverted select, and no third tap is selected.
 vlevel level 0 {vdd/2}
 vfall sel_fall 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 vrise sel_rise 0 pwl(0 0 1u 0 1.005u {vdd})
-xbreak level fb_break sel_fall avdd 0 pga_tap
-xmake level fb_make sel_rise avdd 0 pga_tap
+xbreak level fb_break sel_rise sel_fall avdd avdd avdd avdd 0 pga_tap
+xmake level fb_make sel_fall sel_rise avdd avdd avdd avdd 0 pga_tap
 ibreak fb_break 0 20u
 imake fb_make 0 20u
 cbreak fb_break 0 0.1p

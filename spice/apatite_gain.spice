@@ -15,15 +15,15 @@ xshen en_core en en_b avdd avss pga_shift
 
 * bias and amplifier
 xbias ibias vbp vbpo en en_b avdd avss pga_bias
-xamp inp fb_amp out vbp vbpo en en_b avdd avss pga_amp
+xamp inp fb_amp out vbp vbpo en_b avdd avss pga_amp
 
 * gain ladder and kelvin taps
 xladder out t2 t4 t8 t16 vcm avss pga_ladder
-xtap0 out fb_taps sel0 avdd avss pga_tap
-xtap1 t2 fb_taps sel1 avdd avss pga_tap
-xtap2 t4 fb_taps sel2 avdd avss pga_tap
-xtap3 t8 fb_taps sel3 avdd avss pga_tap
-xtap4 t16 fb_taps sel4 avdd avss pga_tap
+xtap0 out fb_taps sel0_b sel1_b sel2_b sel3_b sel4_b avdd avss pga_tap
+xtap1 t2 fb_taps sel1_b sel0_b sel2_b sel3_b sel4_b avdd avss pga_tap
+xtap2 t4 fb_taps sel2_b sel0_b sel1_b sel3_b sel4_b avdd avss pga_tap
+xtap3 t8 fb_taps sel3_b sel0_b sel1_b sel2_b sel4_b avdd avss pga_tap
+xtap4 t16 fb_taps sel4_b sel0_b sel1_b sel2_b sel3_b avdd avss pga_tap
 
 * wire loads
 xwfb fb_taps avss cparasitic c=60f
@@ -32,6 +32,11 @@ xwinp inp avss cparasitic c=40f
 xwvcm vcm avss cparasitic c=40f
 xwen en avss cparasitic c=40f
 xwenb en_b avss cparasitic c=40f
+xwsel0 sel0_b avss cparasitic c=20f
+xwsel1 sel1_b avss cparasitic c=20f
+xwsel2 sel2_b avss cparasitic c=20f
+xwsel3 sel3_b avss cparasitic c=20f
+xwsel4 sel4_b avss cparasitic c=20f
 .ends apatite_gain_split
 
 * macro

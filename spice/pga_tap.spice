@@ -1,15 +1,34 @@
 * pga_tap Kelvin sense gate
-.subckt pga_tap tap fb sel avdd avss
+.subckt pga_tap tap fb sel_b other1 other2 other3 other4 avdd avss
 
 * pass gate
 xpass_n tap gate_n fb avss sg13_hv_nmos w=10u l=0.45u ng=2 $ carries the low taps, where xpass_p is off
 xpass_p tap gate_p fb avdd sg13_hv_pmos w=30u l=0.4u ng=6 $ under 500 ohm up to 2.5 V at 3.0 V, slow
 
-* drive pmos gate, fast off
-xopen_p gate_p sel avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 $ strong, opens the gate in about 3 ns
-xclose_n gate_p sel avss avss sg13_hv_nmos w=0.3u l=6u ng=1 $ weak, closes at least 9 ns after the other tap opens
+* interlock
+* The other taps' inverted selects come in on other1 to other4. A select
+* rising elsewhere opens this gate at once, and this gate closes only after
+* every other select has fallen. A loop through the other gates gave
+* operating points of the whole macro that did not converge, and a five-high
+* stack left floating nodes that stopped the transient at gain changes.
 
-* drive nmos gate, fast off
-xopen_n gate_n gate_p avss avss sg13_hv_nmos w=1u l=0.45u ng=1 $ strong, opens the gate in about 3 ns
-xclose_p gate_n gate_p avdd avdd sg13_hv_pmos w=0.3u l=6u ng=1 $ weak, delays closing
+* busy = nand(other1 to other4), high while another tap is selected
+xbusy_p1 busy other1 avdd avdd sg13_hv_pmos w=0.5u l=0.4u $ raises busy within 0.5 ns of another select
+xbusy_p2 busy other2 avdd avdd sg13_hv_pmos w=0.5u l=0.4u
+xbusy_p3 busy other3 avdd avdd sg13_hv_pmos w=0.5u l=0.4u
+xbusy_p4 busy other4 avdd avdd sg13_hv_pmos w=0.5u l=0.4u
+xbusy_n1 busy other1 idle1 avss sg13_hv_nmos w=1u l=0.45u $ the stack pulls busy down in about 1 ns once every other select has fallen
+xbusy_n2 idle1 other2 idle2 avss sg13_hv_nmos w=1u l=0.45u
+xbusy_n3 idle2 other3 idle3 avss sg13_hv_nmos w=1u l=0.45u
+xbusy_n4 idle3 other4 avss avss sg13_hv_nmos w=1u l=0.45u
+
+* gate_n = nor(sel_b, busy)
+xoff gate_n sel_b avss avss sg13_hv_nmos w=1u l=0.45u $ opens the gate when its own select falls, as in power-down
+xwait gate_n busy avss avss sg13_hv_nmos w=1u l=0.45u $ opens the gate within 0.5 ns of busy rising
+xfree free busy avdd avdd sg13_hv_pmos w=1u l=0.4u $ its resistance stays small beside xslow
+xslow gate_n sel_b free avdd sg13_hv_pmos w=0.3u l=8u $ gate_n reaches mid-rail about 10 ns after busy falls, longer than a decode glitch
+
+* pmos gate drive
+xpoff gate_p gate_n avdd avdd sg13_hv_pmos w=2u l=0.4u $ opens xpass_p within 0.3 ns of gate_n falling
+xpon gate_p gate_n avss avss sg13_hv_nmos w=0.5u l=0.45u $ weak beside xpoff, so gate_p falls only once gate_n is past mid-rail
 .ends pga_tap

@@ -1,0 +1,62 @@
+gain change testbench, break before make through the control logic
+.include spice/apatite_gain.spice
+.include benches/fixture.inc
+.param vmid={vdd/2}
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* macro with the input 10 mV above vcm
+xdut avdd 0 dvdd 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd apatite_gain
+xpins 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd sig logic0 logic1 logic2 logic3 logic4 logicpd bench_pins
+vsig sig 0 {vmid+0.01}
+
+* start powered down and wake at gain 1
+* Start in power-down, because the active operating point of the whole
+* macro does not always converge. The output has settled by the first change.
+vlpd logicpd 0 pwl(0 {dvdd} 0.2u {dvdd} 0.205u 0)
+
+* gain codes 1, 2, 4, 8, 16, 8, 4, 2, 1, 16, 1, changing every 0.4 us
+* The falling pin leads the rising one by 3 ns, so most changes pass
+* through a decode glitch to gain 1.
+vl0 logic0 0 pwl(0 {dvdd} 1.2u {dvdd} 1.205u 0 4.003u 0 4.008u {dvdd} 4.4u {dvdd} 4.405u 0 4.803u 0 4.808u {dvdd})
+vl1 logic1 0 pwl(0 0 1.203u 0 1.208u {dvdd} 1.6u {dvdd} 1.605u 0 3.603u 0 3.608u {dvdd} 4u {dvdd} 4.005u 0)
+vl2 logic2 0 pwl(0 0 1.603u 0 1.608u {dvdd} 2u {dvdd} 2.005u 0 3.203u 0 3.208u {dvdd} 3.6u {dvdd} 3.605u 0)
+vl3 logic3 0 pwl(0 0 2.003u 0 2.008u {dvdd} 2.4u {dvdd} 2.405u 0 2.803u 0 2.808u {dvdd} 3.2u {dvdd} 3.205u 0)
+vl4 logic4 0 pwl(0 0 2.403u 0 2.408u {dvdd} 2.8u {dvdd} 2.805u 0 4.403u 0 4.408u {dvdd} 4.8u {dvdd} 4.805u 0)
+
+* gain code, stepping where the first pin of a change moves
+vcode code 0 pwl(0 1 1.2u 1 1.2001u 2 1.6u 2 1.6001u 4 2u 4 2.0001u 8 2.4u 8 2.4001u 16
++ 2.8u 16 2.8001u 8 3.2u 8 3.2001u 4 3.6u 4 3.6001u 2 4u 2 4.0001u 1 4.4u 1 4.4001u 16 4.8u 16 4.8001u 1)
+
+.control
+set num_threads=1
+
+* conduction of the pass devices
+* A pass device is on when its gate is beyond its source by its threshold.
+* The model gives that overdrive (vgt) at the device's own bias and corner,
+* and the post script counts a device on from 0.1 V below its threshold.
+save v(code)
++ @n.xdut.xmacro.xtap0.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap0.xpass_p.nsg13_hv_pmos[vgt]
++ @n.xdut.xmacro.xtap1.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap1.xpass_p.nsg13_hv_pmos[vgt]
++ @n.xdut.xmacro.xtap2.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap2.xpass_p.nsg13_hv_pmos[vgt]
++ @n.xdut.xmacro.xtap3.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap3.xpass_p.nsg13_hv_pmos[vgt]
++ @n.xdut.xmacro.xtap4.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap4.xpass_p.nsg13_hv_pmos[vgt]
+
+* run the transient
+* ngspice takes one maximum step for the whole run, so it is 1 ns here and the
+* truncation-error control refines the edges. A run with 0.2 ns gave a figure
+* within 0.01 ns of this one at the typical corner.
+echo "gain_change: transient, 5.2 us"
+tran 0.2n 5.2u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata gain_change_record.txt v(code)
++ @n.xdut.xmacro.xtap0.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap0.xpass_p.nsg13_hv_pmos[vgt]
++ @n.xdut.xmacro.xtap1.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap1.xpass_p.nsg13_hv_pmos[vgt]
++ @n.xdut.xmacro.xtap2.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap2.xpass_p.nsg13_hv_pmos[vgt]
++ @n.xdut.xmacro.xtap3.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap3.xpass_p.nsg13_hv_pmos[vgt]
++ @n.xdut.xmacro.xtap4.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap4.xpass_p.nsg13_hv_pmos[vgt]
+.endc
+.end
