@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The locked corners pair the slow devices with 3.0 V and -40 C and the fast devices with 3.6 V and 105 C. The supply and temperature ranges also allow the pairs below, and the level shifters are worst at the highest avdd with the lowest dvdd. ``make crossings`` runs the block benches and the func, wake and pd benches of the whole macro at these corners. It is not part of CI, and you run it by hand after a change to a block.
+The locked corners pair the slow devices with 3.0 V and -40 C and the fast devices with 3.6 V and 105 C. The supply and temperature ranges also allow the pairs below, and the level shifters are worst at the highest avdd with the lowest dvdd. ``make crossings`` runs the block benches and the func, wake, pd, gain_change and supply_order benches of the whole macro at these corners. It is not part of CI, and you run it by hand after a change to a block.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@ The locked corners pair the slow devices with 3.0 V and -40 C and the fast devic
 Results
 -------
 
-The figures below are from one run of ``make crossings`` on the schematic. Every row held at every crossing. The 1 Tohm node shunts of the configuration are included, so the currents err on the high side.
+The figures below are from one run of ``make crossings``, with pga_amp simulated from its extraction and the other blocks from their schematics. Every row held at every crossing. The 1 Tohm node shunts of the configuration are included, so the currents err on the high side. The DC gain with the ladder has the least margin, 80.05 dB at hot_low and fs_hot_low, where the fast devices at 105 C meet the lowest supply.
 
 .. list-table::
    :header-rows: 1
@@ -67,36 +67,36 @@ The figures below are from one run of ``make crossings`` on the schematic. Every
      - fast_high_passives
    * - function (%)
      - 0.5
-     - 0.064
-     - 0.062
-     - 0.119
-     - 0.123
-     - 0.074
-     - 0.156
+     - 0.088
+     - 0.087
+     - 0.160
+     - 0.160
+     - 0.106
+     - 0.133
    * - wake_g4 (us)
      - 5
-     - 0.747
-     - 0.701
-     - 0.729
-     - 0.757
-     - 0.677
-     - 0.837
+     - 0.593
+     - 0.581
+     - 0.511
+     - 0.535
+     - 0.545
+     - 0.577
    * - ipd (uA)
      - 1
-     - 0.0009
-     - 0.0011
-     - 0.083
-     - 0.011
-     - 0.0008
-     - 0.098
+     - 0.00225
+     - 0.00243
+     - 0.0856
+     - 0.0121
+     - 0.00188
+     - 0.101
    * - a0_ladder (dB)
      - 80 at least
-     - 88.4
-     - 88.5
-     - 83.6
-     - 83.6
-     - 86.7
-     - 85.3
+     - 85.17
+     - 85.22
+     - 80.05
+     - 80.06
+     - 83.61
+     - 81.75
    * - tap_ron (ohm)
      - 500
      - 263
@@ -107,28 +107,60 @@ The figures below are from one run of ``make crossings`` on the schematic. Every
      - 237
    * - tap_break_before_make (ns)
      - 0 at least
-     - 10.1
-     - 9.5
-     - 16.0
-     - 17.9
-     - 12.4
-     - 12.8
+     - 8.4
+     - 7.6
+     - 14.2
+     - 15.7
+     - 10.9
+     - 11.5
+   * - gain_bbm (ns)
+     - 0 at least
+     - 12.0
+     - 11.4
+     - 21.9
+     - 23.5
+     - 14.9
+     - 18.3
+   * - power_up_sel (V)
+     - 0.2
+     - 0.050
+     - 0.056
+     - 0.028
+     - 0.027
+     - 0.061
+     - 0.023
+   * - power_up_en (V)
+     - 0.2
+     - 0.046
+     - 0.049
+     - 0.029
+     - 0.029
+     - 0.054
+     - 0.024
+   * - power_up_ipd (uA)
+     - 1
+     - 0.0023
+     - 0.0023
+     - 0.0104
+     - 0.0049
+     - 0.0020
+     - 0.0122
    * - shift_safe_current (nA)
      - 10
-     - 0.079
-     - 0.080
-     - 0.45
-     - 0.22
-     - 0.066
-     - 0.57
+     - 0.065
+     - 0.065
+     - 0.44
+     - 0.2
+     - 0.054
+     - 0.56
    * - fb_cap (pF)
      - 0.8
-     - 0.703
-     - 0.721
-     - 0.691
-     - 0.673
-     - 0.688
-     - 0.703
+     - 0.716
+     - 0.731
+     - 0.698
+     - 0.682
+     - 0.695
+     - 0.714
    * - ctrl_netlist (errors)
      - 0
      - 0
@@ -138,4 +170,4 @@ The figures below are from one run of ``make crossings`` on the schematic. Every
      - 0
      - 0
 
-The shifter's output after an avdd ramp without dvdd stayed below 0.2 uV at every crossing (shift_no_dvdd).
+The shifter's output after an avdd ramp without dvdd stayed below 0.2 uV at every crossing (shift_no_dvdd), and the gain_change bench at 3.6 V avdd (gain_bbm_cold_high_avdd) kept 11.4 ns of margin or more.

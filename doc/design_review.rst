@@ -72,3 +72,58 @@ The plan of the macro was reviewed against the specification before the circuits
      - margin at gain 2
      - The loop bench runs all five gains at every corner. The measured fb capacitance is 0.70 pF, because the pair's gate capacitance goes mostly to the tail, which follows the input. The gain-2 pole then lies at 24.8 MHz at the slow corner (fb_cap bench), 5.7 times the 4.4 MHz crossover (loop bench), so Rt stays at 32 kohm.
      - pm_all_gains row (lowest 67.4 degrees at gain 1, gain 2 at 71.1 degrees or more) and fb_cap row
+
+Review of the first circuit
+---------------------------
+
+The first circuit was simulated at the typical, slow and fast corners and its operating points were read, and the revised plan was read again against DC sweeps of the kit's devices. The entries below are the faults found there. Their figures are from ``signoff sim`` runs of the benches named, on the extracted core where the row is judged on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At gain 4 with inp at vcm, the mirror's gm/Id was 9.1 /V at tt, 10.0 at slow and 8.0 at fast, an inversion coefficient of about 7, 10 and 6, where strong inversion is required. Its 1.25 pF on n1 put the mirror pole at 2.8 to 2.9 times the loop crossover, below the output pole at about 5 times, so the non-dominant pole was not the output pole.
+     - requirement not met, with noise and offset affected
+     - The sizing script sets the mirror to 12 um by 3 um for an inversion coefficient of at least 13.5 at every corner. amp_poles measures 12.7 at fast, 17.5 at tt and 26.1 at slow, with the slope factor taken from a weakly inverted replica. Cc follows from eq. 1.37 with a sigma of 3 at the fast corner, and the output pole measures 3.7 times the crossover there, with the mirror pole at 8.3 times.
+     - mirror_inversion, output_pole and mirror_pole rows at every corner (amp_poles bench), pole positions in doc/poles.rst
+   * - 14
+     - A gain change closed the new tap before the old one opened. The rising select crossed avdd/2 about 3 ns after the core edge and the falling one about 11 ns after it, so both pass gates conducted for 3 to 4 ns at tt and slow, and a one-hot change whose falling bit leads decoded as gain 1 for a moment. tap_tb timed one tap alone and passed.
+     - a 3.4 mV glitch at 16 to 1, and a false claim
+     - Each tap driver holds its gate open while any other tap is selected, opens within 0.5 ns and closes about 10 ns after the last other select falls, all in the avdd domain. The shifter's select now falls in about 6 ns. No two gates conduct together, with 15.5 ns of margin or more at the locked corners and 12.0 ns at ss, -40 C, 3.6 V with dvdd at 1.08 V. While no gate conducts, fb floats and the output dips by 20 to 37 mV for about 60 ns at tt before it settles.
+     - gain_bbm and gain_bbm_cold_high_avdd rows (gain_change bench on the whole macro, driven from the gain pins), ``make crossings`` with sf at the same supplies
+   * - 15
+     - M5 at the mirror's overdrive lost gm5, and Rc of 700 ohm typical fell to 670 ohm at bcs and 105 C, below 1/gm5 of 734 ohm, which put the zero in the right half-plane. The worst corner for gm5/gm1 moves to the cold one.
+     - pm_gain1 margin
+     - M5 is 50 um by 1 um with its Vgs matched to the mirror's at mid-rail, C1 is 0.26 pF (amp_poles), and Rc is 744 ohm against 1/gm5 of 734 ohm at fast. Cc and Rc were checked at both extremes.
+     - pm_gain1, pm_all_gains and core_pm_unity rows at every corner, on the extracted core
+   * - 16
+     - After the resizing the ladder caps the second stage near 30 dB at fast, so the DC gain could fall under 80 dB.
+     - function margin
+     - A first stage of 51 dB at fast (pair of 240 um, mirror L of 3 um), giving 80.5 dB with the ladder at fast.
+     - a0_ladder, function and function_mismatch rows
+   * - 17
+     - The mirror's area is bounded by its pole, because at a fixed area strong inversion lowers gm3 and the pole with it.
+     - margin, offset and noise
+     - 36 um2 a device, which keeps the mirror pole at 8 times the crossover and the offset sigma under 1 mV.
+     - mirror_pole, offset_sigma and noise_g16 rows
+   * - 18
+     - A differential-input shifter sees both inputs at 0 V without dvdd and powers up by mismatch, and the supply ramp was planned only as a run outside CI.
+     - tap state and ipd at power-up
+     - The shifter stays latch-free, and capacitors on its inner node and output hold every select and the enable under 0.05 V while avdd and then dvdd ramp. A supply-order bench on the whole macro runs in CI at every corner, and the avdd current after the ramps is 0.012 uA at fast.
+     - power_up_sel, power_up_en and power_up_ipd rows (supply_order bench)
+   * - 19
+     - Device comments disagreed with the operating point (C1, the pair's gm/Id, Rc at fast).
+     - documentation
+     - Every figure beside a device of pga_amp is a measured one and names the amp_poles bench or the sizing script.
+     - reading spice/pga_amp.spice against amp_poles
+   * - 20
+     - At gain 2, 2 Vpp and the slow corner the input peaks at vcm + 0.5 V, where the tail kept 0.20 V against a saturation voltage of 0.098 V, and its output resistance falls there.
+     - the 2 Vpp figure at gain 2
+     - The tail and pair keep their headroom after the resizing. The recorded run gives a margin of 0.112 V over the saturation voltage and THD of -98.1 dBc on the schematic.
+     - ``make gain2-swing``, recorded in records/gain2_swing.txt

@@ -35,3 +35,33 @@ meas in the noise and offset benches
 
 Tap break time measured the bench
    tap_tb first pulled 1 uA from 0.2 pF behind the opening gate, so the 20 ns it reported was the bench's own slew. The bench now pulls 20 uA from 0.1 pF, and the gate opens in about 3 ns.
+
+Mirror load in moderate inversion
+   The first amplifier had a mirror of 50 um by 4 um, chosen for first-stage gain. Its gm/Id of 8 to 10 /V put it near an inversion coefficient of 6 to 10, and its 1.25 pF on n1 put the mirror pole below the output pole. The mirror is now 12 um by 3 um, with an inversion coefficient of 12.7 at fast and its pole at 8 times the loop crossover (amp_poles bench). M5 went to 50 um by 1 um so that its Vgs still matches that of the mirror, and Cc and Rc were recomputed for the new gm5.
+
+Nulling resistor below 1/gm5 at the fast corner
+   Rc of 700 ohm typical is 670 ohm at bcs and 105 C, under 1/gm5 of 734 ohm there, which put the zero in the right half-plane and cost 2 to 3 degrees. Rc is now sized by the sizing script from 1/gm5 of the fast corner with rppd at bcs (744 ohm there in amp_poles).
+
+Pair inversion target out of reach
+   The sizing script stopped on a pair inversion coefficient of 0.15 with a slope factor of 1.3, because the hv PMOS reaches only 25.1 /V (a slope factor near 1.54). With 1.55 it asked for a 936 um pair, which puts 2 pF on fb. The pair target is now an inversion coefficient of 0.67 at the typical corner (240 um).
+
+M5 width off by one finger
+   The sizing script gave M5 as 55 um against 49.4 um from a simulation of the Vgs match. The device tables are swept at a drain voltage of 1 V while M5 sits at mid-rail, and the script rounded a width of 51.3 um up to eleven fingers of 5 um. The script now moves M5's current density to its own drain voltage by its gds and takes the finger count nearer the width, and gives 50 um.
+
+Pole-zero analysis unusable
+   ngspice's pz analysis of the amplifier with its bias tree and ladder returned some 700 spurious zeros. The amp_poles bench instead measures the second stage as a two-port between n2 and out and takes the poles from the determinant of its admittance matrix.
+
+Vectors of an earlier analysis lost
+   In amp_poles and gain2_swing, a value taken from one op or tran was gone after the next analysis, because ngspice makes a new plot the current one. Each value is now echoed, or kept in a variable with set, right after its analysis.
+
+Gain changes made before they broke
+   The tap driver opened its gate fast and closed it slowly, but the shifter's falling output lagged its rising one by about 8 ns, so at every gain change both pass gates conducted for 3 to 4 ns (a whole-macro transient at tt and slow). The tap bench timed one tap alone and passed. Each tap driver now holds its gate open while any other tap is selected, and the shifter's pull-up went from 20 um to 5 um long, so that a select falls in about 6 ns. The gain_change bench measures the margin on the whole macro from the gain pins.
+
+Interlock that sensed the other gates
+   A first interlock took the other taps' pass-gate drives as its inputs. The loop through the five drivers kept the whole macro's operating point from converging. The interlock now takes the other taps' inverted selects, which come straight from the shifters.
+
+Five-high PMOS stack in the tap driver
+   A NOR of the own select and the four others, built as a five-high PMOS stack, left floating nodes in the stack, and the func bench stopped with "timestep too small" at gain changes in 3 of 10 mismatch samples. The other selects now go through a NAND into one busy node, and the driver is a two-input NOR.
+
+Selects rose with avdd during a supply ramp
+   With dvdd at 0 V, the shifter's inner node lagged a rising avdd below about 0.7 V, and the selects followed avdd up to 0.56 V at the fast corner and 0.35 V at the slow corner. A 13.5 fF cap_cmim from avdd to x and 24 fF at the output hold the selects under 0.05 V. With the MIM's top plate on x instead, the loop and fb_cap benches failed their operating points.
