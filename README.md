@@ -2,7 +2,11 @@
 
 apatite-gain is a programmable-gain amplifier hard macro for IHP SG13G2. It drives the 5 pF sampling capacitor of the on-chip SAR ADC with non-inverting gains of 1, 2, 4, 8 and 16, selected by one-hot pins, and it powers down between conversions. The analog part runs on sg13_hv devices from a 3.0 to 3.6 V supply over -40 to 105 C, and the control logic runs from the 1.2 V core supply. The macro has no clock.
 
-The amplifier is a two-stage Miller op-amp sized by the degrees of freedom of "Operational amplifiers", section 1.3. Its PMOS input pair sits near weak inversion with its body at the tail, so the tail keeps about 0.1 V of saturation voltage at 3.0 V, slow and cold. The gain is set by one rppd ladder from out to vcm. The inverting input senses the selected tap through a transmission gate on the Kelvin side of the ladder, so no switch carries signal current and the gate's resistance adds neither gain error nor distortion.
+The amplifier is a two-stage Miller op-amp sized by the degrees of freedom of "Operational amplifiers", section 1.3, by the sizing script scripts/size_amp.py from device tables that ngspice sweeps at each corner. Its PMOS input pair sits near weak inversion with its body at the tail, so the tail keeps about 0.1 V of saturation voltage at 3.0 V, slow and cold. The NMOS mirror load is in strong inversion at every corner, and the output pole lies at three times the unity-gain frequency or more, with the mirror pole above it. The gain is set by one rppd ladder from out to vcm. The inverting input senses the selected tap through a transmission gate on the Kelvin side of the ladder, so no switch carries signal current and the gate's resistance adds neither gain error nor distortion. Each tap driver holds its gate open while any other tap is selected, so a gain change breaks before it makes.
+
+The amplifier and its compensation (pga_amp) are drawn from the kit's PCells by layout/pga_amp.py, with the input pair in common centroid and the mirror interdigitated. Every bench of the whole macro simulates pga_amp from its extraction, and the other blocks from their schematics.
+
+![Layout of pga_amp, 114.9 um by 71.3 um](doc/layout.png)
 
 ## Block diagram
 
@@ -27,27 +31,37 @@ The amplifier is a two-stage Miller op-amp sized by the degrees of freedom of "O
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the kit's junction areas and estimated wire loads. All are from one run of `signoff run signoff/apatite_gain.toml`, as `make test` makes it, at the typical, slow and fast corners of the locked limits. The worst corner is named. The current verdict is SIGNOFF OPEN, because the parts in signoff/pending are not built yet.
+Every figure below is from the CI run of `make test` on a clean clone of this revision, which ran `signoff run` on signoff/apatite_gain.toml and signoff/pga_amp.toml at the typical, slow and fast corners of the locked limits. The worst corner is named. pga_amp is its extraction in every row of the whole macro, and the blocks that are not drawn (bias, ladder, taps, shifters and the control logic's cells) are their schematics with estimated wire loads. Rows on one block alone say which netlist they judge. signoff/pga_amp.toml ends in SIGNOFF PASS. signoff/apatite_gain.toml ends in SIGNOFF OPEN, because the parts in signoff/pending are not built yet.
 
-| row | limit | worst figure | at |
-|---|---|---|---|
-| THD, gain 4, 10 kHz, 2 Vpp (thd_g4_10k) | -70 dBc | -101.0 dBc | fast |
-| settling of a 1 V step, gain 4, rising (settle_rise) | 1 us | 0.505 us | fast |
-| settling of a 1 V step, gain 4, falling (settle_fall) | 1 us | 0.497 us | fast |
-| phase margin, gain 1, 5 pF (pm_gain1) | 55 deg | 67.4 deg | fast |
-| phase margin, lowest of the five gains (pm_all_gains) | 55 deg | 67.4 deg (gain 2: 71.1 deg) | fast |
-| input noise, 100 kHz, gain 16 (noise_g16) | 25 nV/rtHz | 16.8 nV/rtHz | fast |
-| wake-up, gain 4 (wake_g4) | 5 us | 0.75 us | slow |
-| power-down current (ipd) | 1 uA | 0.098 uA | fast |
-| active current (iactive) | 0.8 mA | 0.317 mA | tt |
-| gain error, gains 1 to 16 (function) | 0.5 % | 0.113 % | fast |
-| gain error, 10 mismatch samples (function_mismatch) | 0.5 % | 0.234 % | tt |
-| input offset sigma, 30 samples (offset_sigma, stretch) | 1.5 mV | 0.64 mV | tt |
-| THD, gain 4, 100 kHz (thd_g4_100k, stretch) | -60 dBc | -82.7 dBc | tt |
-| open-loop gain with the ladder (a0_ladder) | 80 dB | 84.0 dB | fast |
-| tap gate on-resistance, 0.5 to 2.5 V (tap_ron) | 500 ohm | 361 ohm | slow |
+| row | limit | worst figure | at | netlist |
+|---|---|---|---|---|
+| THD, gain 4, 10 kHz, 2 Vpp (thd_g4_10k) | -70 dBc | -100.2 dBc | slow | extracted core |
+| settling of a 1 V step, gain 4, rising (settle_rise) | 1 us | 0.342 us | fast | extracted core |
+| settling of a 1 V step, gain 4, falling (settle_fall) | 1 us | 0.338 us | fast | extracted core |
+| phase margin, gain 1, 5 pF (pm_gain1) | 55 deg | 64.4 deg | fast | extracted core |
+| phase margin, lowest of the five gains (pm_all_gains) | 55 deg | 64.4 deg (gain 1) | fast | extracted core |
+| phase margin of the core alone as a follower (core_pm_unity) | 55 deg | 64.9 deg | fast | extracted core |
+| input noise, 100 kHz, gain 16 (noise_g16) | 25 nV/rtHz | 16.3 nV/rtHz | fast | extracted core |
+| wake-up, gain 4 (wake_g4) | 5 us | 0.587 us | tt | extracted core |
+| power-down current (ipd) | 1 uA | 0.101 uA | fast | extracted core |
+| active current (iactive) | 0.8 mA | 0.327 mA | tt | extracted core |
+| gain error, gains 1 to 16 (function) | 0.5 % | 0.151 % | fast | extracted core |
+| gain error, 10 mismatch samples (function_mismatch) | 0.5 % | 0.313 % | tt | extracted core |
+| input offset sigma, 30 samples (offset_sigma, stretch) | 1.5 mV | 0.78 mV | tt | extracted core |
+| THD, gain 4, 100 kHz (thd_g4_100k, stretch) | -60 dBc | -84.4 dBc | tt | extracted core |
+| mirror inversion coefficient (mirror_inversion) | 10 at least | 12.7 | fast | extracted core |
+| output pole over the unity-gain frequency (output_pole) | 3 at least | 3.77 | fast | extracted core |
+| mirror pole over the unity-gain frequency (mirror_pole) | 5 at least | 8.34 | fast | extracted core |
+| open-loop gain with the ladder (a0_ladder) | 80 dB | 80.5 dB | fast | extracted core |
+| break before make at a gain change (gain_bbm) | 0 ns at least | 15.5 ns | slow | extracted core |
+| the same at 3.6 V avdd and 1.08 V dvdd, slow (gain_bbm_cold_high_avdd) | 0 ns at least | 12.0 ns | slow | extracted core |
+| highest select during the supply ramps (power_up_sel) | 0.2 V | 0.049 V | slow | extracted core |
+| avdd current after the supply ramps, powered down (power_up_ipd) | 1 uA | 0.012 uA | fast | extracted core |
+| tap gate on-resistance, 0.5 to 2.5 V (tap_ron) | 500 ohm | 361 ohm | slow | schematic (pga_tap alone) |
+| worst LU.b distance to a substrate tie (lub_max) | 20 um | 7.0 um | | drawn pga_amp |
+| wide-line spacing violations (wide_space) | 0 | 0 | | drawn pga_amp |
 
-THD at 10 kHz and the gain-1 phase margin are rows of the extracted core. They are met here on the schematic only, and they stay open until pga_amp is drawn. The output spectrum below is from the thd bench at the typical corner, as `make sim` runs it.
+pga_amp also passes the kit's DRC and LVS in signoff/pga_amp.toml, whose core_loop bench takes pga_bias as a plain SPICE include because the bias block is not drawn. The measured pole positions at each corner are in doc/poles.rst. The output spectrum below is from the thd bench at the typical corner (`signoff sim signoff/apatite_gain.toml thd --corner tt`, -102.5 dBc).
 
 ![Output spectrum at gain 4, 10 kHz, 2 Vpp, typical corner](doc/spectrum_tt.png)
 
@@ -68,37 +82,46 @@ When more than one gain pin is set, the lowest set bit wins. In power-down every
 
 ## Using the project
 
-You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice, Yosys, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
+You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice, Yosys, KLayout's Python module, Magic and Netgen, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
-make sim     # func and thd benches at the typical corner, spectrum in build/spectrum_tt.png
-make test    # pytest, then signoff run on every configuration in signoff/
+make layout       # draw pga_amp into build/layout/pga_amp.gds
+make sim          # func and thd benches at the typical corner, spectrum in build/spectrum_tt.png
+make test         # pytest, then signoff run on every configuration in signoff/
+make size-amp     # print the sizing script's table, each line with its equation
 ```
 
-`make crossings` runs the block benches and the func, wake and pd benches at six corners beyond the locked three (ss and sf at 3.6 V and -40 C with dvdd at 1.08 V, ff and fs at 3.0 V and 105 C, and the passives at the opposite corner of the devices). It is not part of CI. Its table is written to build/crossings/spec/table.md, and the results of its last run are in doc/crossings.rst.
+The sizing script reads sizing/targets.toml and the device tables in sizing/tables/, which `make device-tables` regenerates with ngspice. A test holds every size in spice/pga_amp.spice and spice/pga_bias.spice to the script's output, so a change of target must be carried into the netlists by hand. `make layout-png` writes doc/layout.png from the GDS.
 
-Everything that is not met or not built yet is listed in signoff/pending, which CI prints. The review of the plan and the failures met while building the macro are kept in doc/design_review.rst and doc/failures.rst.
+`make crossings` runs the block benches and the func, wake, pd, gain_change and supply_order benches at six corners beyond the locked three (ss and sf at 3.6 V and -40 C with dvdd at 1.08 V, ff and fs at 3.0 V and 105 C, and the passives at the opposite corner of the devices). It is not part of CI. Its table is written to build/crossings/spec/table.md, and the results of its last run are in doc/crossings.rst. `make gain2-swing` runs gain 2 at 2 Vpp and 10 kHz at the slow corner on the schematic and writes THD and the tail's saturation margin to records/gain2_swing.txt (-98.2 dBc and 0.112 V in the committed record).
+
+Everything that is not met or not built yet is listed in signoff/pending, which CI prints. The review of the plan and of the first circuit, and the failures met while building the macro, are kept in doc/design_review.rst and doc/failures.rst.
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.spice and the pin fixture. The run times below were taken with `signoff sim signoff/apatite_gain.toml BENCH --corner tt -j 1` on one core, for one run at the typical corner, and include the tool's own start-up.
+Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.spice and the pin fixture, or instantiates the blocks it needs. The run times below were taken with `signoff sim signoff/apatite_gain.toml BENCH --corner tt -j 1 --samples 0`, four benches at a time on 8 cores, with pga_amp extracted. Each is one run at the typical corner and includes the tool's own start-up.
 
 | bench | measures | run time |
 |---|---|---|
-| func | gain error of gains 1 to 16, an invalid code and two bits set, through the logic | 8.6 s |
-| thd | THD at gain 4, 10 kHz, 2 Vpp, coherent FFT in scripts/thd.py | 9.0 s |
-| thd_hf | THD at gain 4, 100 kHz | 18.2 s |
-| step | settling of 1 V output steps at gain 4, band of 1 mV | 8.3 s |
-| loop | Tian probe at the inverting input, gains 1 to 16 | 4.4 s |
-| noise | .noise at gain 16, input referred at 100 kHz | 1.3 s |
-| wake | settling after pd is released at the pin, gain 4 | 6.5 s |
-| pd | avdd and dvdd current in power-down, averaged over 10 us | 1.8 s |
-| supply | active avdd and dvdd current | 1.9 s |
-| offset | output offset at gain 16 divided by 16, one mismatch sample a run | 2.0 s |
-| amp_tb | open-loop gain of pga_amp with pga_bias and the ladder | 0.9 s |
-| tap_tb | tap gate on-resistance and its break and make times | 1.2 s |
-| shift_tb | shifter delays, currents and its state after an avdd ramp without dvdd | 1.1 s |
-| ctrl_spice | synthesised pga_ctrl on the cells' transistors over every input code | 8.4 s |
-| fb_cap | capacitance at the inverting input and the feedback pole at gain 2 | 1.9 s |
+| func | gain error of gains 1 to 16, an invalid code and two bits set, through the logic | 56 s |
+| thd | THD at gain 4, 10 kHz, 2 Vpp, coherent FFT in scripts/thd.py | 25 s |
+| thd_hf | THD at gain 4, 100 kHz | 54 s |
+| step | settling of 1 V output steps at gain 4, band of 1 mV | 21 s |
+| loop | Tian probe at the inverting input, gains 1 to 16 | 13 s |
+| noise | .noise at gain 16, input referred at 100 kHz | 3.9 s |
+| wake | settling after pd is released at the pin, gain 4 | 30 s |
+| pd | avdd and dvdd current in power-down, averaged over 10 us | 7.9 s |
+| supply | active avdd and dvdd current | 4.5 s |
+| offset | output offset at gain 16 divided by 16, one mismatch sample a run | 4.3 s |
+| amp_tb | open-loop gain of pga_amp with pga_bias and the ladder | 4.2 s |
+| amp_poles | mirror inversion, unity-gain frequency, output and mirror poles of pga_amp | 5.1 s |
+| ctrl_spice | synthesised pga_ctrl on the cells' transistors over every input code | 12 s |
+| shift_tb | shifter delays, currents and its state after an avdd ramp without dvdd | 1.3 s |
+| tap_tb | tap gate on-resistance and its break and make times | 2.8 s |
+| fb_cap | capacitance at the inverting input and the feedback pole at gain 2 | 5.5 s |
+| gain_change | shortest break before make over ten gain changes at the pins | 103 s |
+| supply_order | selects, enable and avdd current over an avdd ramp, then a dvdd ramp | 12 s |
+| rules | LU.b and wide-line spacing on the drawn pga_amp, scripts/rule_check.py | 1.5 s |
+| core_loop | phase margin of pga_amp alone as a follower (signoff/pga_amp.toml) | 3 s for its three corners together, in CI |
 
-The spec check of the whole `signoff run` took 51 s of wall time on 8 cores.
+The whole CI run, installs and both configurations included, took about 4.5 minutes on 8 cores.
