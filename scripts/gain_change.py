@@ -2,13 +2,12 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from record import read_table
+from record import read_table, run_folder
 
 OVERDRIVE_N = [f"@n.xdut.xmacro.xtap{k}.xpass_n.nsg13_hv_nmos[vgt]" for k in range(5)]
 OVERDRIVE_P = [f"@n.xdut.xmacro.xtap{k}.xpass_p.nsg13_hv_pmos[vgt]" for k in range(5)]
@@ -110,13 +109,6 @@ def break_before_make(time, drives, changes, end):
             latest = max(latest, closed)
         results.append((old, new, gap, sorted({k for _, _, k in spans})))
     return results
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise RuntimeError("SIGNOFF_DIR is not set and no record was named")
-    return Path(folder)
 
 
 def report(arguments):

@@ -2,14 +2,13 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from record import read_table
+from record import read_table, run_folder
 
 ECHOED_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -265,13 +264,6 @@ def read_tian(path):
     v2 = table["v2r"] + 1j * table["v2i"]
     i2 = table["i2r"] + 1j * table["i2i"]
     return table["frequency"], tian_loop_gain(v1, i1, v2, i2)
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise RuntimeError("SIGNOFF_DIR is not set and no record was named")
-    return Path(folder)
 
 
 def report_gain(arguments):

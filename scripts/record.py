@@ -1,5 +1,6 @@
 # ngspice wrdata records
 
+import os
 import re
 from pathlib import Path
 
@@ -58,3 +59,10 @@ def read_table(path, columns, scale="time"):
         raise ValueError(f"{path}:{first + 2}: NaN or infinite value")
 
     return {name: table[:, names.index(name)] for name in [scale, *columns]}
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RuntimeError("SIGNOFF_DIR is not set and no record was named")
+    return Path(folder)
