@@ -90,7 +90,7 @@ The first circuit was simulated at the typical, slow and fast corners and its op
    * - 13
      - At gain 4 with inp at vcm, the mirror's gm/Id was 9.1 /V at tt, 10.0 at slow and 8.0 at fast, an inversion coefficient of about 7, 10 and 6, where strong inversion is required. Its 1.25 pF on n1 put the mirror pole at 2.8 to 2.9 times the loop crossover, below the output pole at about 5 times, so the non-dominant pole was not the output pole.
      - requirement not met, with noise and offset affected
-     - The sizing script sets the mirror to 12 um by 3 um for an inversion coefficient of at least 13.5 at every corner. amp_poles measures 12.7 at fast, 17.5 at tt and 26.1 at slow, with the slope factor taken from a weakly inverted replica. Cc follows from eq. 1.37 with a sigma of 3 at the fast corner, and the output pole measures 3.7 times the crossover there, with the mirror pole at 8.3 times.
+     - The sizing script sets the mirror to 12 um by 3 um for an inversion coefficient of at least 13.5 at every corner. amp_poles measures 12.7 at fast, 17.5 at tt and 26.2 at slow on the extracted core, with the slope factor taken from a weakly inverted replica. Cc follows from eq. 1.37 with a sigma of 3 at the fast corner, and the output pole measures 3.77 times the crossover there, with the mirror pole at 8.3 times.
      - mirror_inversion, output_pole and mirror_pole rows at every corner (amp_poles bench), pole positions in doc/poles.rst
    * - 14
      - A gain change closed the new tap before the old one opened. The rising select crossed avdd/2 about 3 ns after the core edge and the falling one about 11 ns after it, so both pass gates conducted for 3 to 4 ns at tt and slow, and a one-hot change whose falling bit leads decoded as gain 1 for a moment. tap_tb timed one tap alone and passed.
@@ -100,7 +100,7 @@ The first circuit was simulated at the typical, slow and fast corners and its op
    * - 15
      - M5 at the mirror's overdrive lost gm5, and Rc of 700 ohm typical fell to 670 ohm at bcs and 105 C, below 1/gm5 of 734 ohm, which put the zero in the right half-plane. The worst corner for gm5/gm1 moves to the cold one.
      - pm_gain1 margin
-     - M5 is 50 um by 1 um with its Vgs matched to the mirror's at mid-rail, C1 is 0.26 pF (amp_poles), and Rc is 744 ohm against 1/gm5 of 734 ohm at fast. Cc and Rc were checked at both extremes.
+     - M5 is 50 um by 1 um with its Vgs matched to the mirror's at mid-rail, C1 is 0.28 pF, and Rc is 749 ohm against 1/gm5 of 734 ohm at fast (amp_poles, extracted core). Cc and Rc were checked at both extremes.
      - pm_gain1, pm_all_gains and core_pm_unity rows at every corner, on the extracted core
    * - 16
      - After the resizing the ladder caps the second stage near 30 dB at fast, so the DC gain could fall under 80 dB.

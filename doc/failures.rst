@@ -37,10 +37,10 @@ Tap break time measured the bench
    tap_tb first pulled 1 uA from 0.2 pF behind the opening gate, so the 20 ns it reported was the bench's own slew. The bench now pulls 20 uA from 0.1 pF, and the gate opens in about 3 ns.
 
 Mirror load in moderate inversion
-   The first amplifier had a mirror of 50 um by 4 um, chosen for first-stage gain. Its gm/Id of 8 to 10 /V put it near an inversion coefficient of 6 to 10, and its 1.25 pF on n1 put the mirror pole below the output pole. The mirror is now 12 um by 3 um, with an inversion coefficient of 12.7 at fast and its pole at 8 times the loop crossover (amp_poles bench). M5 went to 50 um by 1 um so that its Vgs still matches that of the mirror, and Cc and Rc were recomputed for the new gm5.
+   The first amplifier had a mirror of 50 um by 4 um, chosen for first-stage gain. Its gm/Id of 8 to 10 /V put it near an inversion coefficient of 6 to 10, and its 1.25 pF on n1 put the mirror pole below the output pole. The mirror is now 12 um by 3 um, with an inversion coefficient of 12.7 at fast and its pole at 8.3 times the loop crossover (amp_poles bench, extracted core). M5 went to 50 um by 1 um so that its Vgs still matches that of the mirror, and Cc and Rc were recomputed for the new gm5.
 
 Nulling resistor below 1/gm5 at the fast corner
-   Rc of 700 ohm typical is 670 ohm at bcs and 105 C, under 1/gm5 of 734 ohm there, which put the zero in the right half-plane and cost 2 to 3 degrees. Rc is now sized by the sizing script from 1/gm5 of the fast corner with rppd at bcs (744 ohm there in amp_poles).
+   Rc of 700 ohm typical is 670 ohm at bcs and 105 C, under 1/gm5 of 734 ohm there, which put the zero in the right half-plane and cost 2 to 3 degrees. Rc is now sized by the sizing script from 1/gm5 of the fast corner with rppd at bcs (749 ohm there in amp_poles, extracted core).
 
 Pair inversion target out of reach
    The sizing script stopped on a pair inversion coefficient of 0.15 with a slope factor of 1.3, because the hv PMOS reaches only 25.1 /V (a slope factor near 1.54). With 1.55 it asked for a 936 um pair, which puts 2 pF on fb. The pair target is now an inversion coefficient of 0.67 at the typical corner (240 um).

@@ -61,7 +61,7 @@ Every figure below is from the CI run of `make test` on a clean clone of this re
 | worst LU.b distance to a substrate tie (lub_max) | 20 um | 7.0 um | | drawn pga_amp |
 | wide-line spacing violations (wide_space) | 0 | 0 | | drawn pga_amp |
 
-pga_amp also passes the kit's DRC and LVS in signoff/pga_amp.toml, whose core_loop bench takes pga_bias as a plain SPICE include because the bias block is not drawn. The measured pole positions at each corner are in doc/poles.rst. The output spectrum below is from the thd bench at the typical corner (`signoff sim signoff/apatite_gain.toml thd --corner tt`, -102.5 dBc).
+pga_amp also passes the kit's DRC and LVS in signoff/pga_amp.toml, whose core_loop bench takes pga_bias as a plain SPICE include because the bias block is not drawn. The measured pole positions at each corner are in doc/poles.rst. The output spectrum below is from the thd bench at the typical corner with pga_amp extracted (`signoff sim signoff/apatite_gain.toml thd --corner tt`, -102.5 dBc).
 
 ![Output spectrum at gain 4, 10 kHz, 2 Vpp, typical corner](doc/spectrum_tt.png)
 
