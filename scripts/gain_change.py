@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from record import read_table, run_folder
+from record import check_operating_point, read_table, run_folder
 
 OVERDRIVE_N = [f"@n.xdut.xmacro.xtap{k}.xpass_n.nsg13_hv_nmos[vgt]" for k in range(5)]
 OVERDRIVE_P = [f"@n.xdut.xmacro.xtap{k}.xpass_p.nsg13_hv_pmos[vgt]" for k in range(5)]
@@ -112,6 +112,8 @@ def break_before_make(time, drives, changes, end):
 
 
 def report(arguments):
+    if not arguments.record:
+        check_operating_point(run_folder())
     table = read_table(arguments.record or run_folder() / "gain_change_record.txt", COLUMNS)
     time = table["time"]
     print(f"gain_change: a pass device counts as on from {arguments.margin:g} V below its threshold")

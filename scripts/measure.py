@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from record import read_table, run_folder
+from record import check_operating_point, read_table, run_folder
 
 ECHOED_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -351,6 +351,8 @@ def main(argv=None):
     report = {"gain": report_gain, "step": report_step, "wake": report_wake, "loop": report_loop,
               "poles": report_poles}
     try:
+        if not arguments.record:
+            check_operating_point(run_folder())
         report[arguments.measurement](arguments)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"measure: error: {error}", file=sys.stderr)

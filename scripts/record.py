@@ -66,3 +66,17 @@ def run_folder():
     if not folder:
         raise RuntimeError("SIGNOFF_DIR is not set and no record was named")
     return Path(folder)
+
+
+def check_operating_point(folder):
+    """Fail when the run's operating point fell back to a transient one.
+
+    ngspice starts a transient op when gmin and source stepping both fail, and
+    a run that starts from it can print a figure from a wrong state.
+    """
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise FileNotFoundError(f"{log}: simulator log not found")
+    for line_number, line in enumerate(log.read_text(errors="replace").splitlines(), start=1):
+        if "Transient op started" in line:
+            raise RuntimeError(f"{log}:{line_number}: the operating point fell back to a transient op")

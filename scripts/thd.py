@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from record import read_table
+from record import check_operating_point, read_table
 
 MINIMUM_SAMPLES = 16
 GRID_TOLERANCE = 1e-3
@@ -103,6 +103,8 @@ def main(argv=None):
             raise ValueError(f"--harmonics {arguments.harmonics} sums no harmonic")
 
         # Read the record
+        if not arguments.record:
+            check_operating_point(default_record().parent)
         record = arguments.record or default_record()
         print(f"thd: reading {record}")
         time, value = read_record(record)
@@ -116,7 +118,7 @@ def main(argv=None):
         bins = harmonic_bins(power, periods, arguments.harmonics)
         left_out = arguments.harmonics - 1 - len(bins)
         print(f"thd: harmonics 2 to {len(bins) + 1} summed, {left_out} above Nyquist left out")
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, RuntimeError) as error:
         print(f"thd: error: {error}", file=sys.stderr)
         return 1
 

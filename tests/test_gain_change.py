@@ -82,6 +82,10 @@ def write_record(path, changes, end, glitch=None, drop_make=None):
 
 
 def run_script(folder, changes):
+    # Leave the simulator log of a converged run, as a run folder holds
+    log = Path(folder) / "run.log"
+    if not log.exists():
+        log.write_text("Note: Dynamic gmin stepping completed\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "gain_change.py"),
                              "--changes", str(changes), "--margin", str(MARGIN)],

@@ -192,6 +192,10 @@ def test_loop_below_unity_fails():
 
 
 def run_script(folder, *arguments):
+    # Leave the simulator log of a converged run, as a run folder holds
+    log = Path(folder) / "run.log"
+    if not log.exists():
+        log.write_text("Note: Dynamic gmin stepping completed\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), *arguments],
                             capture_output=True, text=True, env=environment)
@@ -381,3 +385,12 @@ def test_script_fails_on_a_garbled_operating_point(tmp_path):
     result = run_script(tmp_path, "poles")
     assert result.returncode != 0
     assert "garbled" in result.stderr
+
+
+def test_script_fails_after_a_transient_operating_point(tmp_path):
+    time, source, out = exponential_steps(100e-9, 50e-9)
+    write_table(tmp_path / "step_record.txt", ["time", "v(sig)", "v(out)"], [time, source, out])
+    (tmp_path / "run.log").write_text("Transient op started\nTransient op finished successfully\n")
+    result = run_script(tmp_path, "step")
+    assert result.returncode == 1
+    assert "transient op" in result.stderr

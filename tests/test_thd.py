@@ -294,6 +294,10 @@ def test_signal_is_out_minus_vcm(tmp_path):
 # Run as signoff does
 
 def run_script(folder):
+    # Leave the simulator log of a converged run, as a run folder holds
+    log = Path(folder) / "run.log"
+    if not log.exists():
+        log.write_text("Note: Dynamic gmin stepping completed\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run(
         [sys.executable, "scripts/thd.py", "--tone", "10e3"],
