@@ -1,0 +1,3 @@
+overstress parser case, two levels of hierarchy
+xdut supply 0 drive top
+.end
