@@ -22,3 +22,9 @@ build/ctrl/pga_ctrl.json: rtl/pga_ctrl.sv synth/pga_ctrl.ys build/ctrl/stdcell.l
 # Write the SPICE subcircuit
 build/pga_ctrl.spice: build/ctrl/pga_ctrl.json scripts/ctrl_spice.py
 	python3 scripts/ctrl_spice.py --cells "$(CTRL_CELLS)" -o $@ $<
+
+# Run the Icarus benches on the RTL and the netlist
+.PHONY: ctrl-bench
+ctrl-bench: build/pga_ctrl.spice
+	$(PYTHON) scripts/ctrl_bench.py ctrl
+	$(PYTHON) scripts/ctrl_bench.py reset

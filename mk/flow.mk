@@ -1,0 +1,5 @@
+# Control logic flow
+
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/flow.py
