@@ -82,13 +82,15 @@ When more than one gain pin is set, the lowest set bit wins. In power-down every
 
 ## Using the project
 
-You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice, Yosys, KLayout's Python module, Magic and Netgen, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
+You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice, Yosys, KLayout's Python module, Magic and Netgen, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
 make layout       # draw pga_amp into build/layout/pga_amp.gds
 make sim          # func and thd benches at the typical corner, spectrum in build/spectrum_tt.png
 make test         # pytest, then signoff run on every configuration in signoff/
 make size-amp     # print the sizing script's table, each line with its equation
+make ctrl-bench   # Icarus benches of pga_ctrl on the RTL and the netlist
+make flow         # stock OpenROAD flow on pga_ctrl, into build/flow
 ```
 
 The sizing script reads sizing/targets.toml and the device tables in sizing/tables/, which `make device-tables` regenerates with ngspice. A test holds every size in spice/pga_amp.spice and spice/pga_bias.spice to the script's output, so a change of target must be carried into the netlists by hand. `make layout-png` writes doc/layout.png from the GDS.
@@ -123,5 +125,10 @@ Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.
 | supply_order | selects, enable and avdd current over an avdd ramp, then a dvdd ramp | 12 s |
 | rules | LU.b and wide-line spacing on the drawn pga_amp, scripts/rule_check.py | 1.5 s |
 | core_loop | phase margin of pga_amp alone as a follower (signoff/pga_amp.toml) | 3 s for its three corners together, in CI |
+| ctrl | Icarus bench of pga_ctrl against a reference decode over all 64 codes, on the RTL and the synthesised netlist | 1 s |
+| ctrl_reset | Icarus test with pd high and the gain pins unknown, counting unknown outputs, on the RTL and the netlist | 1 s |
+| flow | the stock OpenROAD flow on pga_ctrl, then route, antenna and slack checks at slow and fast with a 5 % derate, scripts/flow.py | 55 s on 2 cores |
+
+Every bench run fails when ngspice has fallen back to a transient operating point, which it does when gmin and source stepping both fail, because such a run can start from a wrong state. The check is scripts/op_check.py, or the bench's own post script.
 
 The whole CI run, installs and both configurations included, took about 4.5 minutes on 8 cores.
