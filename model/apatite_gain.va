@@ -1,0 +1,111 @@
+// apatite-gain behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module apatite_gain_va(avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain1, gain2, gain3, gain4, pd);
+    inout avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain1, gain2, gain3, gain4, pd;
+    electrical avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain1, gain2, gain3, gain4, pd;
+    electrical dominant, second, wake;
+
+    // open loop
+    parameter real a0 = 1e4 from (1:inf);
+    parameter real gbw = 10e6 from (0:inf);
+    parameter real p2 = 30e6 from (0:inf);
+
+    // Third-order term of the error voltage against the output swing vo = out - vcm,
+    // as the DC extraction fits it: ve = (vo + a3 vo^3) / a0, a3 in 1/V^2.
+    parameter real a3 = 0;
+
+    // large signal
+    parameter real slew_rise = 7e6 from (0:inf);
+    parameter real slew_fall = 7e6 from (0:inf);
+    parameter real swing_low = 0.1 from (0:inf);
+    parameter real swing_high = 0.1 from (0:inf);
+    parameter real clamp_knee = 0.025 from (0:inf);
+
+    // power-down
+    parameter real tau_wake = 0.2e-6 from (0:inf);
+    parameter real tau_reset = 20e-9 from (0:inf);
+
+    // pins
+    parameter real logic_width = 0.02 from (0:inf);
+    parameter real rout = 10 from (0:inf);
+    parameter real rbias = 100e3 from (0:inf);
+
+    real wu, wp2, half, vo, hi, lo, ve, knee, drive, awake, enable;
+    real b0, b1, b2, b3, b4, beta;
+
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            softplus = max(x, 0.0) + ln(1.0 + exp(-abs(x)));
+        end
+    endfunction
+
+    analog function real high;
+        input v, threshold, width;
+        real v, threshold, width;
+        begin
+            high = 0.5 * (1.0 + tanh((v - threshold) / width));
+        end
+    endfunction
+
+    analog begin
+        wu = `M_TWO_PI * gbw;
+        wp2 = `M_TWO_PI * p2;
+
+        // Read the pins against dvdd/2
+        half = 0.5 * V(dvdd, dvss);
+        b0 = high(V(gain0, dvss), half, logic_width);
+        b1 = high(V(gain1, dvss), half, logic_width);
+        b2 = high(V(gain2, dvss), half, logic_width);
+        b3 = high(V(gain3, dvss), half, logic_width);
+        b4 = high(V(gain4, dvss), half, logic_width);
+
+        // Missing dvdd powers the macro down, as the shifters do
+        enable = (1.0 - high(V(pd, dvss), half, logic_width)) * high(V(dvdd, dvss), 0.5, 0.05);
+
+        // Feedback factor, lowest set bit first, gain 1 when none is set
+        beta = b0
+             + (1 - b0) * b1 / 2
+             + (1 - b0) * (1 - b1) * b2 / 4
+             + (1 - b0) * (1 - b1) * (1 - b2) * b3 / 8
+             + (1 - b0) * (1 - b1) * (1 - b2) * (1 - b3) * b4 / 16
+             + (1 - b0) * (1 - b1) * (1 - b2) * (1 - b3) * (1 - b4);
+
+        // Error voltage with the cubic term
+        vo = V(second);
+        ve = V(inp, vcm) - beta * V(out, vcm) - a3 * vo * vo * vo / a0;
+
+        // Slew limit on the current into the compensation node
+        knee = (ve >= 0) ? slew_rise / wu : slew_fall / wu;
+        drive = knee * tanh(ve / knee);
+
+        // Wake-up state, which scales the first stage's current
+        awake = V(wake);
+        I(wake) <+ V(wake) - enable;
+        I(wake) <+ ddt(tau_wake * V(wake));
+
+        // Dominant pole, the compensation node
+        // In power-down the node is pulled back to vcm, as the clamps of n1 and n2 do.
+        I(dominant) <+ ddt(V(dominant)) / wu + V(dominant) / a0 - awake * drive;
+        I(dominant) <+ (1.0 - awake) * V(dominant) / (wu * tau_reset);
+
+        // Output swing, a smooth clamp below avdd and above avss
+        hi = V(avdd, vcm) - swing_high;
+        lo = V(avss, vcm) + swing_low;
+
+        // Second pole
+        I(second) <+ ddt(V(second)) / wp2 + V(second);
+        I(second) <+ -(V(dominant) - clamp_knee * softplus((V(dominant) - hi) / clamp_knee)
+                       + clamp_knee * softplus((lo - V(dominant)) / clamp_knee));
+
+        // Drive out as a voltage behind rout, so the load and the ladder need no model
+        I(out, avss) <+ (V(out, vcm) - V(second)) / rout;
+
+        // Bias pin load
+        I(ibias, avss) <+ V(ibias, avss) / rbias;
+    end
+endmodule

@@ -1,0 +1,278 @@
+# Model bench: parameters from the blocks, gain-4 steps of model and macro
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import model_params
+from measure import read_tian
+from record import read_table
+
+ROOT = Path.cwd()
+BAND = 1e-3
+STEP_GAIN = 4
+MODEL_NAME = "pga_model"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# A transient op counts as a failure, because the run may start from a wrong state
+FAILED_RUN = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|transient op started",
+                        re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    settings = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(settings[name]).is_file():
+            raise BenchError(f"{name} names no file: {settings[name]}")
+    cells = Path(settings["PDK_ROOT"]) / STDCELLS
+    if not cells.is_file():
+        raise BenchError(f"no standard cells at {cells}")
+    settings["cells"] = str(cells)
+    settings["vdd"] = float(settings["SIGNOFF_VDD"])
+    return settings
+
+
+def run_deck(folder, name, text, records):
+    """Write a deck, run ngspice on it and check that it wrote its records."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    for record in records:
+        (folder / record).unlink(missing_ok=True)
+    deck.write_text(text)
+    print(f"model: running {deck.name}", flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    failure = FAILED_RUN.search(output)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
+        raise BenchError(f"{deck.name} failed ({reason}), see {log}")
+    for record in records:
+        if not (folder / record).is_file():
+            raise BenchError(f"{deck.name} wrote no {record}, see {log}")
+
+
+def block_header(settings, title):
+    return (f"{title}\n"
+            f".include {settings['SIGNOFF_HEADER']}\n"
+            f".include {settings['SIGNOFF_NETLIST']}\n")
+
+
+BLOCK_REFERENCES = """
+* supplies and references
+vavdd avdd 0 {vdd}
+vbref bref 0 {vdd}
+iref bref ibias 10u
+rref bref ibias 10meg
+cref bref ibias 1p
+"""
+
+
+def loop_deck(settings):
+    return block_header(settings, "model bench, gain-4 loop of pga_amp with pga_bias and the ladder") + BLOCK_REFERENCES + """ven en 0 {vdd}
+venb en_b 0 0
+vvcm vcm_src 0 {vdd/2}
+rvcm vcm_src vcm 50
+cvcm vcm 0 2p
+
+* Take the input from the source, not the vcm pin, or the ladder current closes a second loop.
+rinp vcm_src inp 1k
+
+* amplifier with its bias, ladder and load
+xbias ibias vbp vbpo en en_b avdd 0 pga_bias
+xamp inp fb out vbp vbpo en_b avdd 0 pga_amp
+xlad out t2 t4 t8 t16 vcm 0 pga_ladder
+cload out 0 5p
+xwout out 0 cparasitic c=80f
+
+* loop probe between the gain-4 tap and the inverting input
+vi t4 fb dc 0 ac 1
+ii 0 t4 dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1 1g
+let v1 = v(t4)
+let i1 = i(vi)
+alter vi ac=0
+alter ii ac=1
+ac dec 20 1 1g
+let v1r = real(ac1.v1)
+let v1i = imag(ac1.v1)
+let i1r = real(ac1.i1)
+let i1i = imag(ac1.i1)
+let v2r = real(v(t4))
+let v2i = imag(v(t4))
+let i2r = real(i(vi))
+let i2i = imag(i(vi))
+wrdata model_loop.txt v1r v1i i1r i1i v2r v2i i2r i2i
+.endc
+.end
+"""
+
+
+def gain4_deck(settings):
+    vmid = settings["vdd"] / 2
+    low, high = vmid - 0.5, vmid + 0.5
+    return block_header(settings, "model bench, pga_amp at gain 4 on the ladder") + BLOCK_REFERENCES + f""".param vmid={{vdd/2}}
+vvcm vcm_src 0 {{vmid}}
+rvcm vcm_src vcm 50
+cvcm vcm 0 2p
+
+* power-down from 7 us to 9 us
+ven en 0 dc {{vdd}} pwl(0 {{vdd}} 7u {{vdd}} 7.005u 0 9u 0 9.005u {{vdd}})
+venb en_b 0 dc 0 pwl(0 0 7u 0 7.005u {{vdd}} 9u {{vdd}} 9.005u 0)
+
+* 0.5 V input steps with 5 ns edges through 1 kohm
+vsig sig 0 dc {{vmid}} pwl(0 {{vmid-0.25}} 1u {{vmid-0.25}} 1.005u {{vmid+0.25}} 4u {{vmid+0.25}} 4.005u {{vmid-0.25}})
+rinp sig inp 1k
+
+* amplifier with the inverting input on the gain-4 tap
+xbias ibias vbp vbpo en en_b avdd 0 pga_bias
+xamp inp t4 out vbp vbpo en_b avdd 0 pga_amp
+xlad out t2 t4 t8 t16 vcm 0 pga_ladder
+cload out 0 5p
+xwout out 0 cparasitic c=80f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Tighten the tolerances for the sweep, because the cubic term is a few uV of error voltage.
+option reltol=1e-7 vntol=1e-12 abstol=1e-15
+dc vsig {low:.6f} {high:.6f} 0.005
+let ve = v(inp) - v(t4)
+let vo = v(out) - v(vcm)
+wrdata model_dc.txt ve vo v(out) v(inp)
+option reltol=1e-4 vntol=1e-6 abstol=1e-12
+
+tran 1n 14u 0 2n
+let iavdd = -i(vavdd)
+linearize v(sig) v(out) v(en) iavdd
+wrdata model_tran.txt v(sig) v(out) v(en) iavdd
+.endc
+.end
+"""
+
+
+def step_deck(settings, model_card=None):
+    """benches/step.sp with the corner's includes, or with the model in place of the macro."""
+    text = (ROOT / "benches" / "step.sp").read_text()
+    title, body = text.split("\n", 1)
+    instance = re.compile(r"^xdut (.*) apatite_gain$", re.MULTILINE)
+    if len(instance.findall(body)) != 1 or body.count("wrdata step_record.txt") != 1:
+        raise BenchError("benches/step.sp no longer has one xdut line and one step_record.txt")
+    includes = f".include {settings['SIGNOFF_HEADER']}\n.include {settings['cells']}\n"
+    if model_card is None:
+        includes += f".include {settings['SIGNOFF_NETLIST']}\n"
+        return f"{title}, transistors\n{includes}{body}"
+    body = body.replace(".include spice/apatite_gain.spice\n", "")
+    body = instance.sub(lambda match: f"ndut {match.group(1)} {MODEL_NAME}\n{model_card}", body)
+    body = body.replace("wrdata step_record.txt", "wrdata model_step_record.txt")
+    return f"{title}, Verilog-A model\n{includes}{body}"
+
+
+def write_step(path, time, out, source):
+    lines = [f"# {source} gain-4 step, generated by scripts/model_bench.py", "time out"]
+    lines += [f"{t:.9e} {v:.9e}" for t, v in zip(time, out)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def extract(folder, vdd):
+    parameters = {}
+
+    # Gain-4 loop
+    frequency, loop = read_tian(folder / "model_loop.txt")
+    a0_loop, gbw, p2 = model_params.loop_fit(frequency, loop, STEP_GAIN)
+    parameters.update(gbw=gbw, p2=p2)
+    print(f"model: gain-4 loop {20 * np.log10(a0_loop):.2f} dB, GBW {gbw / 1e6:.3f} MHz, p2 {p2 / 1e6:.3f} MHz")
+
+    # DC transfer at gain 4
+    table = read_table(folder / "model_dc.txt", ["ve", "vo", "v(out)", "v(inp)"], scale="v-sweep")
+    a0, a3 = model_params.cubic_fit(table["ve"], table["vo"])
+    parameters.update(a0=a0, a3=a3)
+    print(f"model: DC fit gain {20 * np.log10(a0):.2f} dB, cubic {a3:.4g} /V2")
+    vcm = float(np.median(table["v(out)"] - table["vo"]))
+    low, high = model_params.output_swing(table["v(inp)"], table["v(out)"], vdd, vcm, STEP_GAIN)
+    parameters.update(swing_low=low, swing_high=high)
+
+    # Slew and wake-up
+    table = read_table(folder / "model_tran.txt", ["v(sig)", "v(out)", "v(en)", "iavdd"])
+    time = table["time"]
+    steps = time < 7e-6
+    rates = model_params.slew_rates(time[steps], table["v(sig)"][steps], table["v(out)"][steps])
+    parameters.update(slew_rise=rates["rise"], slew_fall=rates["fall"])
+    wake = time > 6e-6
+    parameters["tau_wake"] = model_params.wake_tau(time[wake], table["v(en)"][wake], table["iavdd"][wake])
+    return parameters, a0_loop
+
+
+def settling(folder, record, source):
+    table = read_table(folder / record, ["v(sig)", "v(out)"])
+    results = model_params.step_settling(table["time"], table["v(sig)"], table["v(out)"], BAND)
+    write_step(folder / f"step_{source}.txt", table["time"], table["v(out)"], source)
+    return results
+
+
+def main():
+    try:
+        settings = environment()
+        folder = Path(settings["SIGNOFF_DIR"])
+        corner = settings["SIGNOFF_CORNER"]
+        print(f"model: corner {corner}, avdd {settings['vdd']:g} V")
+
+        # Simulate the blocks
+        run_deck(folder, "model_loop", loop_deck(settings), ["model_loop.txt"])
+        run_deck(folder, "model_gain4", gain4_deck(settings), ["model_dc.txt", "model_tran.txt"])
+        parameters, a0_loop = extract(folder, settings["vdd"])
+        model_params.write_parameters(folder / "model_parameters.toml", parameters, corner)
+
+        # Step the macro and the model
+        run_deck(folder, "model_step_transistors", step_deck(settings), ["step_record.txt"])
+        card = model_params.model_card(MODEL_NAME, parameters)
+        run_deck(folder, "model_step_model", step_deck(settings, card), ["model_step_record.txt"])
+        transistors = settling(folder, "step_record.txt", "transistors")
+        model = settling(folder, "model_step_record.txt", "model")
+        error = model_params.settle_error_pct(model, transistors)
+    except (BenchError, OSError, ValueError, RuntimeError) as problem:
+        print(f"model: error: {problem}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "a0_db": 20 * np.log10(parameters["a0"]),
+        "a0_loop_db": 20 * np.log10(a0_loop),
+        "gbw_mhz": parameters["gbw"] / 1e6,
+        "p2_mhz": parameters["p2"] / 1e6,
+        "a3_per_v2": parameters["a3"],
+        "slew_rise_v_us": parameters["slew_rise"] / 1e6,
+        "slew_fall_v_us": parameters["slew_fall"] / 1e6,
+        "swing_low_v": parameters["swing_low"],
+        "swing_high_v": parameters["swing_high"],
+        "wake_tau_us": parameters["tau_wake"] * 1e6,
+        "settle_rise_tran_us": transistors["rise"] * 1e6,
+        "settle_fall_tran_us": transistors["fall"] * 1e6,
+        "settle_rise_model_us": model["rise"] * 1e6,
+        "settle_fall_model_us": model["fall"] * 1e6,
+        "settle_err_pct": error,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,216 @@
+# Model parameters from block records
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from measure import crossings, first_crossing, settle_time
+
+PARAMETER_NAMES = ("a0", "gbw", "p2", "a3", "slew_rise", "slew_fall", "swing_low", "swing_high", "tau_wake")
+
+
+def loop_fit(frequency, loop, gain):
+    """DC gain, gain-bandwidth and second pole from the loop gain at a closed-loop gain.
+
+    The open loop is taken as A = gain T, and the two-pole fit passes through
+    the loop crossover fc and its phase, so p2 = fc / tan(excess phase past
+    90 deg) and GBW = gain fc sqrt(1 + (fc/p2)^2). p2 then holds the feedback
+    network's own pole at that gain as well.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if len(frequency) < 10 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("loop record needs rising frequencies")
+
+    # Check the low end
+    if loop[0].real <= 0:
+        raise ValueError("loop gain is not positive at the lowest frequency, the feedback is not negative")
+    if abs(np.angle(loop[0], deg=True)) > 5:
+        raise ValueError(f"loop phase is {np.angle(loop[0], deg=True):.1f} deg at {frequency[0]:g} Hz, "
+                         "the sweep starts above the dominant pole")
+
+    # Interpolate the crossover
+    crossover = first_crossing(frequency, np.abs(loop), 1.0)
+    phase = np.unwrap(np.angle(loop))
+    phase_at_crossover = float(np.interp(math.log(crossover), np.log(frequency), phase))
+    excess = -phase_at_crossover - math.pi / 2
+    if not 0 < excess < math.pi / 2:
+        raise ValueError(f"phase of {math.degrees(phase_at_crossover):.1f} deg at the crossover "
+                         "fits no two-pole response")
+    p2 = crossover / math.tan(excess)
+    gbw = gain * crossover * math.sqrt(1 + (crossover / p2) ** 2)
+    return gain * abs(loop[0]), gbw, p2
+
+
+def cubic_fit(error, swing, span=1.0, minimum_points=9):
+    """DC gain and third-order coefficient from the error voltage against the output swing.
+
+    Fits ve = c0 + c1 vo + c2 vo^2 + c3 vo^3 over |vo| <= span and returns
+    a0 = 1 / c1 and a3 = c3 / c1, so that ve = (vo + a3 vo^3) / a0.
+    """
+    error = np.asarray(error, dtype=float)
+    swing = np.asarray(swing, dtype=float)
+    inside = np.abs(swing) <= span
+    if inside.sum() < minimum_points:
+        raise ValueError(f"{inside.sum()} points lie within {span:g} V of vcm, the fit needs {minimum_points}")
+    if swing[inside].max() < 0.8 * span or swing[inside].min() > -0.8 * span:
+        raise ValueError(f"the sweep covers {swing[inside].min():.3f} to {swing[inside].max():.3f} V, "
+                         f"not the +-{span:g} V of the fit")
+    c3, c2, c1, c0 = np.polyfit(swing[inside], error[inside], 3)
+    if c1 <= 0:
+        raise ValueError(f"error voltage falls as the output rises (slope {c1:.3g}), the loop is not negative")
+    return 1 / c1, c3 / c1
+
+
+def output_swing(vin, out, vdd, vcm, gain, margin=0.1):
+    """Distances of the clipped output from avdd and from avss.
+
+    Both ends of the sweep must ask for more than the output can give,
+    by margin at least, or the swing is not the rail's.
+    """
+    vin = np.asarray(vin, dtype=float)
+    out = np.asarray(out, dtype=float)
+    top, bottom = out.max(), out.min()
+    asked_top = vcm + gain * (vin.max() - vcm)
+    asked_bottom = vcm + gain * (vin.min() - vcm)
+    if asked_top < top + margin:
+        raise ValueError(f"the sweep asks for {asked_top:.3f} V and reaches {top:.3f} V, so it never clipped at avdd")
+    if asked_bottom > bottom - margin:
+        raise ValueError(f"the sweep asks for {asked_bottom:.3f} V and reaches {bottom:.3f} V, so it never clipped at avss")
+    return bottom, vdd - top
+
+
+def slew_rates(time, source, out, end=None, window=10e-9):
+    """Steepest output slope over window after each edge of the source, in V/s.
+
+    Returns {'rise': rate, 'fall': rate}, both positive, each edge taken
+    until the next edge or end.
+    """
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    source = np.asarray(source, dtype=float)
+    end = time[-1] if end is None else end
+    middle = (source.max() + source.min()) / 2
+    edges = [edge for edge in crossings(time, source, middle) if edge[0] < end]
+    if len(edges) < 2:
+        raise ValueError(f"record has {len(edges)} input edges, the slew needs a rise and a fall")
+    results = {}
+    for k, (edge, direction) in enumerate(edges):
+        stop = edges[k + 1][0] if k + 1 < len(edges) else end
+        grid = np.arange(edge, stop, window / 4)
+        if len(grid) < 8:
+            raise ValueError(f"edge at {edge:g} s leaves too short a window")
+        level = np.interp(grid, time, out)
+        slope = (level[4:] - level[:-4]) / window
+        name = "rise" if direction > 0 else "fall"
+        if name in results:
+            raise ValueError(f"record has more than one {name} edge")
+        steepest = slope.max() if direction > 0 else -slope.min()
+        moved = (level[-1] - level[0]) * direction
+        if not (steepest > 0 and moved > 0):
+            raise ValueError(f"output moves against the {name} edge at {edge:g} s")
+        results[name] = steepest
+    return results
+
+
+def wake_tau(time, enable, current):
+    """Time from the enable rising to the supply current reaching 1 - 1/e of its step."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    enable = np.asarray(enable, dtype=float)
+    middle = (enable.max() + enable.min()) / 2
+    rises = [edge for edge, direction in crossings(time, enable, middle) if direction > 0]
+    if len(rises) != 1:
+        raise ValueError(f"record has {len(rises)} enable releases, the wake-up needs one")
+    release = rises[0]
+    before = current[time < release]
+    after = time > release
+    if len(before) < 2 or after.sum() < 20:
+        raise ValueError("the release leaves too few samples on one side")
+    initial = before[-1]
+    tail = current[after][-max(2, after.sum() // 10):]
+    final = tail.mean()
+    if final - initial <= 0:
+        raise ValueError("supply current does not rise after the release")
+    if np.ptp(tail) > 0.01 * (final - initial):
+        raise ValueError("supply current has not settled by the end of the record")
+    level = initial + (1 - math.exp(-1)) * (final - initial)
+    reached = crossings(time[after], current[after], level)
+    if not reached:
+        raise ValueError("supply current never reaches 1 - 1/e of its step")
+    return reached[0][0] - release
+
+
+def step_settling(time, source, out, band, plateau=0.01):
+    """Settling time of the output after each edge of the source.
+
+    Each window ends where the source leaves its plateau for the next edge, not
+    at the next edge's midpoint, because an output that follows the input at
+    once would otherwise be caught on that edge.
+    """
+    time = np.asarray(time, dtype=float)
+    source = np.asarray(source, dtype=float)
+    out = np.asarray(out, dtype=float)
+    middle = (source.max() + source.min()) / 2
+    edges = crossings(time, source, middle)
+    if len(edges) < 2:
+        raise ValueError(f"record has {len(edges)} input edges, a step bench needs a rise and a fall")
+    tolerance = plateau * (source.max() - source.min())
+    results = {}
+    for k, (edge, direction) in enumerate(edges):
+        if k + 1 < len(edges):
+            following = edges[k + 1][0]
+            held = (time > edge) & (time < following)
+            level = source[held][len(source[held]) // 2]
+            still = np.nonzero(held & (np.abs(source - level) <= tolerance))[0]
+            end = time[still[-1]]
+        else:
+            end = time[-1] + 1
+        seconds, _ = settle_time(time, out, edge, end, band)
+        name = "rise" if direction > 0 else "fall"
+        if name in results:
+            raise ValueError(f"record has more than one {name} edge")
+        results[name] = seconds
+    return results
+
+
+def settle_error_pct(model, transistors):
+    """Worse relative error of the model's settling times over both edges, in %."""
+    if set(model) != set(transistors) or not model:
+        raise ValueError("model and transistors have different edges")
+    errors = {}
+    for edge in model:
+        if not transistors[edge] > 0:
+            raise ValueError(f"transistors' {edge} settling time is {transistors[edge]:g} s")
+        errors[edge] = abs(model[edge] - transistors[edge]) / transistors[edge] * 100
+    return max(errors.values())
+
+
+def write_parameters(path, parameters, corner):
+    missing = [name for name in PARAMETER_NAMES if name not in parameters]
+    if missing:
+        raise ValueError(f"no value for {', '.join(missing)}")
+    lines = [f"# generated by scripts/model_bench.py at corner {corner}", f'corner = "{corner}"']
+    for name in PARAMETER_NAMES:
+        value = float(parameters[name])
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        lines.append(f"{name} = {value:.6e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    missing = [name for name in PARAMETER_NAMES if name not in table]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return {name: float(table[name]) for name in PARAMETER_NAMES}, table.get("corner")
+
+
+def model_card(name, parameters):
+    """A .model line for the OSDI device, one parameter for each extracted value."""
+    values = " ".join(f"{key}={parameters[key]:.6e}" for key in PARAMETER_NAMES)
+    return f".model {name} apatite_gain_va {values}"

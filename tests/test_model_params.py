@@ -1,0 +1,252 @@
+# Model parameter extraction tests
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import model_params  # noqa: E402
+from record import read_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def two_pole_loop(frequency, a0, gbw, p2, gain):
+    s = 2j * math.pi * frequency
+    dominant = 2 * math.pi * gbw / a0
+    return a0 / gain / ((1 + s / dominant) * (1 + s / (2 * math.pi * p2)))
+
+
+FREQUENCY = np.logspace(0, 9, 181)
+
+
+# Loop fit
+
+@pytest.mark.parametrize("gbw, p2", [(12e6, 18e6), (6e6, 40e6)])
+def test_loop_fit_recovers_two_poles(gbw, p2):
+    a0, fitted_gbw, fitted_p2 = model_params.loop_fit(FREQUENCY, two_pole_loop(FREQUENCY, 1.4e4, gbw, p2, 4), 4)
+    print(f"  gbw {fitted_gbw / 1e6:.3f} MHz, p2 {fitted_p2 / 1e6:.3f} MHz, a0 {a0:.1f}")
+    assert fitted_gbw == pytest.approx(gbw, rel=0.01)
+    assert fitted_p2 == pytest.approx(p2, rel=0.02)
+    assert a0 == pytest.approx(1.4e4, rel=0.01)
+
+
+def test_loop_fit_scales_by_the_closed_loop_gain():
+    loop = two_pole_loop(FREQUENCY, 1e4, 10e6, 30e6, 4)
+    _, at_four, _ = model_params.loop_fit(FREQUENCY, loop, 4)
+    _, at_two, _ = model_params.loop_fit(FREQUENCY, loop, 2)
+    assert at_four == pytest.approx(2 * at_two, rel=1e-9)
+
+
+def test_loop_fit_refuses_positive_feedback():
+    with pytest.raises(ValueError, match="not negative"):
+        model_params.loop_fit(FREQUENCY, -two_pole_loop(FREQUENCY, 1e4, 10e6, 30e6, 4), 4)
+
+
+def test_loop_fit_refuses_a_sweep_above_the_dominant_pole():
+    with pytest.raises(ValueError, match="dominant pole"):
+        model_params.loop_fit(FREQUENCY[60:], two_pole_loop(FREQUENCY[60:], 1e4, 10e6, 30e6, 4), 4)
+
+
+# Cubic fit
+
+@pytest.mark.parametrize("a3", [0.05, -0.05])
+def test_cubic_fit_keeps_the_sign(a3):
+    swing = np.linspace(-1.5, 1.5, 301)
+    error = 2e-4 + (swing + 0.01 * swing ** 2 + a3 * swing ** 3) / 1.2e4
+    a0, fitted = model_params.cubic_fit(error, swing)
+    print(f"  a0 {a0:.1f}, a3 {fitted:.5f} /V2")
+    assert a0 == pytest.approx(1.2e4, rel=1e-3)
+    assert fitted == pytest.approx(a3, rel=0.01)
+
+
+def test_cubic_fit_refuses_a_falling_error():
+    swing = np.linspace(-1, 1, 101)
+    with pytest.raises(ValueError, match="not negative"):
+        model_params.cubic_fit(-swing / 1e4, swing)
+
+
+def test_cubic_fit_refuses_a_short_sweep():
+    swing = np.linspace(-0.3, 0.3, 61)
+    with pytest.raises(ValueError, match="covers"):
+        model_params.cubic_fit(swing / 1e4, swing)
+
+
+# Output swing
+
+def clipped(vin, vcm=1.65, gain=4, low=0.04, high=3.25):
+    return np.clip(vcm + gain * (vin - vcm), low, high)
+
+
+def test_output_swing_reads_both_rails():
+    vin = np.linspace(1.15, 2.15, 201)
+    low, high = model_params.output_swing(vin, clipped(vin), 3.3, 1.65, 4)
+    assert low == pytest.approx(0.04)
+    assert high == pytest.approx(0.05)
+
+
+def test_output_swing_keeps_the_rails_apart():
+    vin = np.linspace(1.15, 2.15, 201)
+    low, high = model_params.output_swing(vin, clipped(vin, low=0.1, high=3.28), 3.3, 1.65, 4)
+    assert (low, high) == pytest.approx((0.1, 0.02))
+
+
+def test_output_swing_refuses_an_unclipped_sweep():
+    vin = np.linspace(1.4, 1.9, 101)
+    with pytest.raises(ValueError, match="never clipped"):
+        model_params.output_swing(vin, clipped(vin), 3.3, 1.65, 4)
+
+
+# Slew rate
+
+def ramp_steps(rise, fall, step=0.5e-9):
+    """Rise at 1 us and fall at 4 us of 2 V, each a ramp into a 40 ns exponential."""
+    time = np.arange(0, 7e-6, step)
+    source = np.where((time >= 1e-6) & (time < 4e-6), 1.0, 0.0)
+    out = np.zeros_like(time)
+    for start, stop, rate, sign in ((1e-6, 4e-6, rise, 1), (4e-6, 7e-6, fall, -1)):
+        base = 0.0 if sign > 0 else 2.0
+        ramp_end = 1.8 / rate
+        span = (time >= start) & (time < stop)
+        elapsed = time[span] - start
+        linear = np.minimum(elapsed, ramp_end) * rate
+        tail = 0.2 * (1 - np.exp(-np.maximum(elapsed - ramp_end, 0) / 40e-9))
+        out[span] = base + sign * (linear + tail)
+    return time, source, out
+
+
+@pytest.mark.parametrize("rise, fall", [(10e6, 6e6), (6e6, 10e6)])
+def test_slew_rates_keep_each_edge(rise, fall):
+    rates = model_params.slew_rates(*ramp_steps(rise, fall))
+    print(f"  rise {rates['rise'] / 1e6:.3f} V/us, fall {rates['fall'] / 1e6:.3f} V/us")
+    assert rates["rise"] == pytest.approx(rise, rel=0.01)
+    assert rates["fall"] == pytest.approx(fall, rel=0.01)
+
+
+def test_slew_rates_refuse_an_inverted_output():
+    time, source, out = ramp_steps(8e6, 8e6)
+    with pytest.raises(ValueError, match="against"):
+        model_params.slew_rates(time, source, 2.0 - out)
+
+
+# Wake-up
+
+def wake_record(tau, delay=50e-9, step=1e-9):
+    time = np.arange(6e-6, 14e-6, step)
+    enable = np.where((time >= 7e-6) & (time < 9e-6), 0.0, 3.3)
+    current = np.full_like(time, 320e-6)
+    off = (time >= 7e-6) & (time < 9e-6)
+    current[off] = 0.1e-6
+    on = time >= 9e-6 + delay
+    current[(time >= 9e-6) & ~on] = 0.1e-6
+    current[on] = 0.1e-6 + (320e-6 - 0.1e-6) * (1 - np.exp(-(time[on] - 9e-6 - delay) / tau))
+    return time, enable, current
+
+
+@pytest.mark.parametrize("tau", [0.15e-6, 0.3e-6])
+def test_wake_tau_counts_from_the_release(tau):
+    found = model_params.wake_tau(*wake_record(tau))
+    print(f"  tau {found * 1e6:.4f} us")
+    assert found == pytest.approx(tau + 50e-9, rel=0.01)
+
+
+def test_wake_tau_refuses_a_falling_current():
+    time, enable, current = wake_record(0.2e-6)
+    with pytest.raises(ValueError, match="does not rise"):
+        model_params.wake_tau(time, enable, 320e-6 - current)
+
+
+def test_wake_tau_refuses_an_unsettled_record():
+    time, enable, current = wake_record(3e-6)
+    with pytest.raises(ValueError, match="not settled"):
+        model_params.wake_tau(time, enable, current)
+
+
+# Settling
+
+def exponential_steps(rise_tau, fall_tau, step=1e-9):
+    time = np.arange(0, 10e-6, step)
+    source = np.full_like(time, 1.525)
+    source[(time >= 4e-6) & (time < 7e-6)] = 1.775
+    source[(time >= 4e-6 - 5e-9) & (time < 4e-6)] = 1.525 + 0.25 * (time[(time >= 4e-6 - 5e-9) & (time < 4e-6)] - 3.995e-6) / 5e-9
+    out = np.full_like(time, 1.15)
+    rise = (time >= 4e-6) & (time < 7e-6)
+    out[rise] = 2.15 - np.exp(-(time[rise] - 4e-6) / rise_tau)
+    fall = time >= 7e-6
+    out[fall] = 1.15 + np.exp(-(time[fall] - 7e-6) / fall_tau)
+    return time, source, out
+
+
+def test_step_settling_keeps_each_edge():
+    results = model_params.step_settling(*exponential_steps(40e-9, 60e-9), 1e-3)
+    print(f"  rise {results['rise'] * 1e9:.1f} ns, fall {results['fall'] * 1e9:.1f} ns")
+
+    # The rising source crosses its middle 2.5 ns before the output moves
+    assert results["rise"] == pytest.approx(40e-9 * math.log(1000) + 2.5e-9, abs=1.5e-9)
+    assert results["fall"] == pytest.approx(60e-9 * math.log(1000), abs=3e-9)
+
+
+def test_step_settling_ends_before_the_next_edge():
+    time, source, out = exponential_steps(40e-9, 40e-9)
+    # Let the output follow the next edge at once, as the model can.
+    following = (time >= 6.999e-6) & (time < 7e-6)
+    out[following] -= 0.01
+    source[(time >= 6.999e-6) & (time < 7e-6)] = 1.7
+    results = model_params.step_settling(time, source, out, 1e-3)
+    assert results["rise"] == pytest.approx(40e-9 * math.log(1000) + 2.5e-9, abs=1.5e-9)
+
+
+@pytest.mark.parametrize("model, transistors, expected", [
+    ({"rise": 0.36, "fall": 0.30}, {"rise": 0.30, "fall": 0.30}, 20.0),
+    ({"rise": 0.30, "fall": 0.36}, {"rise": 0.30, "fall": 0.30}, 20.0),
+    ({"rise": 0.27, "fall": 0.30}, {"rise": 0.30, "fall": 0.30}, 10.0),
+])
+def test_settle_error_takes_the_worse_edge(model, transistors, expected):
+    assert model_params.settle_error_pct(model, transistors) == pytest.approx(expected)
+
+
+def test_settle_error_refuses_a_missing_edge():
+    with pytest.raises(ValueError):
+        model_params.settle_error_pct({"rise": 0.3}, {"rise": 0.3, "fall": 0.3})
+
+
+# Parameter files and records
+
+def parameters():
+    return {"a0": 1.4e4, "gbw": 12e6, "p2": 18e6, "a3": 0.05, "slew_rise": 10e6, "slew_fall": 11e6,
+            "swing_low": 0.03, "swing_high": 0.04, "tau_wake": 0.3e-6}
+
+
+def test_parameters_survive_a_round_trip(tmp_path):
+    path = tmp_path / "model_parameters.toml"
+    model_params.write_parameters(path, parameters(), "tt")
+    read, corner = model_params.read_parameters(path)
+    assert corner == "tt"
+    assert read == pytest.approx(parameters(), rel=1e-6)
+    card = model_params.model_card("pga_model", read)
+    assert card.startswith(".model pga_model apatite_gain_va ")
+    assert "tau_wake=3.000000e-07" in card
+
+
+def test_parameters_refuse_a_missing_value(tmp_path):
+    incomplete = parameters()
+    del incomplete["p2"]
+    with pytest.raises(ValueError, match="p2"):
+        model_params.write_parameters(tmp_path / "x.toml", incomplete, "tt")
+    with pytest.raises(ValueError, match="p2"):
+        model_params.read_parameters(CASES / "model_parameters_missing.toml")
+
+
+def test_parameters_refuse_a_garbled_file():
+    with pytest.raises(Exception):
+        model_params.read_parameters(CASES / "model_parameters_garbled.toml")
+
+
+def test_a_cut_loop_record_fails():
+    with pytest.raises(ValueError, match="line end|fields"):
+        read_table(CASES / "model_loop_cut.txt", ["v1r"], scale="frequency")
