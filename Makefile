@@ -4,12 +4,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 .PHONY: all sim test pytest signoff clean
-all: ctrl layout
+all: ctrl layout model
 
 include mk/*.mk
 
 # Main figures at the typical corner
-sim: ctrl layout
+sim: ctrl layout model
 	signoff sim signoff/apatite_gain.toml func --corner tt
 	signoff sim signoff/apatite_gain.toml thd --corner tt
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/apatite_gain.sim.thd/spec/thd/tt/thd_record.txt 10e3 build/spectrum_tt.png
@@ -18,10 +18,10 @@ sim: ctrl layout
 # Unit tests, then sign-off of every configuration
 test: pytest signoff
 
-pytest: ctrl layout
+pytest: ctrl layout model
 	$(PYTHON) -m pytest -v tests
 
-signoff: ctrl layout
+signoff: ctrl layout model
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
