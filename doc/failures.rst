@@ -65,3 +65,12 @@ Five-high PMOS stack in the tap driver
 
 Selects rose with avdd during a supply ramp
    With dvdd at 0 V, the shifter's inner node lagged a rising avdd below about 0.7 V, and the selects followed avdd up to 0.56 V at the fast corner and 0.35 V at the slow corner. A 13.5 fF cap_cmim from avdd to x and 24 fF at the output hold the selects under 0.05 V. With the MIM's top plate on x instead, the loop and fb_cap benches failed their operating points.
+
+Fast output caught on the next step edge
+   The step measurement ended each edge's window at the midpoint of the next source edge. The model's output follows its input within a few ns, so it had already left the band there and was reported as never settled. Each window now ends where the source leaves its plateau. The transistors' gain-4 step at tt gives 0.3275 and 0.3235 us either way.
+
+Model slow against the transistors
+   The first model took its gain-bandwidth and second pole from the open loop of pga_amp, and its gain-4 step settled 8.6 to 13 % slower than the transistors' at the three corners, because the fit missed the pole of the feedback network at gain 4. The two poles are now fitted to the gain-4 loop from a Tian probe, and the model agrees within 1.5 %.
+
+Distortion floor of the model's sweep
+   With gear integration at 256 points a period, the THD sweep of the model read a floor near -104 dBc, above the model's own distortion at low gain. The sweep runs with trapezoidal integration at 1024 points a period, and its record prints the floor at each corner and tone.

@@ -196,19 +196,31 @@ def crossings(time, value, level):
     return found
 
 
-def step_settling(time, source, out, band):
+def step_settling(time, source, out, band, plateau=0.01):
     """Settling time of the output after each edge of the source.
 
-    Returns {'rise': seconds, 'fall': seconds}, each edge of the source
-    settling until the next edge or the end of the record.
+    Each window ends where the source leaves its plateau for the next edge, not
+    at the next edge's midpoint, because an output that follows the input at
+    once would otherwise be caught on that edge.
     """
+    time = np.asarray(time, dtype=float)
+    source = np.asarray(source, dtype=float)
+    out = np.asarray(out, dtype=float)
     middle = (source.max() + source.min()) / 2
     edges = crossings(time, source, middle)
     if len(edges) < 2:
         raise ValueError(f"record has {len(edges)} input edges, a step bench needs a rise and a fall")
+    tolerance = plateau * (source.max() - source.min())
     results = {}
     for k, (edge, direction) in enumerate(edges):
-        end = edges[k + 1][0] if k + 1 < len(edges) else time[-1] + 1
+        if k + 1 < len(edges):
+            following = edges[k + 1][0]
+            held = (time > edge) & (time < following)
+            level = source[held][len(source[held]) // 2]
+            still = np.nonzero(held & (np.abs(source - level) <= tolerance))[0]
+            end = time[still[-1]]
+        else:
+            end = time[-1] + 1
         seconds, _ = settle_time(time, out, edge, end, band)
         name = "rise" if direction > 0 else "fall"
         if name in results:

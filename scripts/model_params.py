@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import crossings, first_crossing, settle_time
+from measure import crossings, first_crossing, step_settling  # noqa: F401
 
 PARAMETER_NAMES = ("a0", "gbw", "p2", "a3", "slew_rise", "slew_fall", "swing_low", "swing_high", "tau_wake")
 
@@ -141,39 +141,6 @@ def wake_tau(time, enable, current):
     if not reached:
         raise ValueError("supply current never reaches 1 - 1/e of its step")
     return reached[0][0] - release
-
-
-def step_settling(time, source, out, band, plateau=0.01):
-    """Settling time of the output after each edge of the source.
-
-    Each window ends where the source leaves its plateau for the next edge, not
-    at the next edge's midpoint, because an output that follows the input at
-    once would otherwise be caught on that edge.
-    """
-    time = np.asarray(time, dtype=float)
-    source = np.asarray(source, dtype=float)
-    out = np.asarray(out, dtype=float)
-    middle = (source.max() + source.min()) / 2
-    edges = crossings(time, source, middle)
-    if len(edges) < 2:
-        raise ValueError(f"record has {len(edges)} input edges, a step bench needs a rise and a fall")
-    tolerance = plateau * (source.max() - source.min())
-    results = {}
-    for k, (edge, direction) in enumerate(edges):
-        if k + 1 < len(edges):
-            following = edges[k + 1][0]
-            held = (time > edge) & (time < following)
-            level = source[held][len(source[held]) // 2]
-            still = np.nonzero(held & (np.abs(source - level) <= tolerance))[0]
-            end = time[still[-1]]
-        else:
-            end = time[-1] + 1
-        seconds, _ = settle_time(time, out, edge, end, band)
-        name = "rise" if direction > 0 else "fall"
-        if name in results:
-            raise ValueError(f"record has more than one {name} edge")
-        results[name] = seconds
-    return results
 
 
 def settle_error_pct(model, transistors):

@@ -394,3 +394,18 @@ def test_script_fails_after_a_transient_operating_point(tmp_path):
     result = run_script(tmp_path, "step")
     assert result.returncode == 1
     assert "transient op" in result.stderr
+
+
+def test_output_that_follows_ramped_edges_settles():
+    # Source edges of 5 ns, output a copy of the source delayed by 1 ns, so it
+    # has settled long before the next edge and moves with it.
+    print("  5 ns source edges, output follows 1 ns behind")
+    time = np.arange(0, 7e-6, 0.5e-9)
+    ramp = lambda t0: np.clip((time - t0) / 5e-9, 0, 1)  # noqa: E731
+    source = 1.0 + ramp(1e-6) - ramp(4e-6)
+    out = 1.0 + 4 * (ramp(1e-6 + 1e-9) - ramp(4e-6 + 1e-9))
+    results = measure.step_settling(time, source, out, 1e-3)
+    print(f"    rise {results['rise'] * 1e9:.2f} ns, fall {results['fall'] * 1e9:.2f} ns")
+    # Settled when the delayed ramp ends, 1 + 5 - 2.5 ns after the source's midpoint
+    assert results["rise"] == pytest.approx(3.5e-9, abs=0.6e-9)
+    assert results["fall"] == pytest.approx(3.5e-9, abs=0.6e-9)
