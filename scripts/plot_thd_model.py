@@ -53,7 +53,7 @@ def main(argv=None):
         for gain, values in sorted(gains.items()):
             points = [(tone, value) for tone, value in zip(tones, values) if value is not None]
             if points:
-                axis.semilogx(*zip(*points), marker="o", markersize=3, label=f"gain {gain}")
+                axis.semilogx(*zip(*points), marker="o", markersize=3, label=f"gain {gain}, {1 if gain == 1 else 2} Vpp")
         axis.set_title(f"model, {corner}")
         axis.set_xlabel("frequency (Hz)")
         axis.grid(True, which="both", alpha=0.3)
