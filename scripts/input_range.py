@@ -6,12 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from record import read_table, run_folder
+from record import check_operating_point, read_table, run_folder
 
 COLUMNS = ["v(inp)", "v(vcm)", "v(out)"]
 RECORDS = ["range_down.txt", "range_up.txt"]
 SWING_PEAK = 0.5
-FALLBACK_NOTE = "Transient op started"
 
 
 def crossing(x, y, k, level):
@@ -83,15 +82,6 @@ def follower_range(inp, vcm, out, band):
     }
 
 
-def check_log(path):
-    """Refuse a run whose operating point fell back to a transient."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: simulator log not found")
-    if FALLBACK_NOTE in path.read_text():
-        raise ValueError(f"{path}: the operating point fell back to a transient, the sweep may start from a wrong state")
-
-
 def read_sweeps(folder):
     columns = {name: [] for name in COLUMNS}
     for name in RECORDS:
@@ -108,7 +98,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         folder = Path(arguments.folder) if arguments.folder else run_folder()
-        check_log(folder / "run.log")
+        check_operating_point(folder)
         print(f"range: reading {', '.join(RECORDS)} in {folder}")
         result = follower_range(*read_sweeps(folder), arguments.band)
     except (OSError, ValueError, RuntimeError) as error:

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import crossings, settle_time, wake_settling
-from record import read_table, run_folder
+from record import check_operating_point, read_table, run_folder
 
 GAINS = [1, 2, 4, 8, 16]
 CORNERS = ["tt", "slow", "fast"]
@@ -194,6 +194,7 @@ def format_table(results, band):
 
 def report_post(arguments):
     folder = run_folder()
+    check_operating_point(folder)
     failed = 0
     for new in GAINS:
         if arguments.measurement == "wake":
