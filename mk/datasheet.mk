@@ -2,7 +2,7 @@
 
 SETTLING := signoff sim records/settling.toml settle_wake settle_change --corner tt,slow,fast -j 2 --samples 0 --out build/settling
 SETTLING_TABLE := $(PYTHON) scripts/settling.py table build/settling
-DATASHEET_SIM := signoff sim signoff/apatite_gain.toml loop step --corner fast -j 2 --samples 0 --out build/datasheet
+DATASHEET_SIM := signoff sim signoff/apatite_gain.toml loop step model --corner fast -j 3 --samples 0 --out build/datasheet
 DATASHEET_CORNER := fast corner (ff, 3.6 V, 105 C)
 
 .PHONY: settling-record datasheet-plots datasheet-tables
@@ -17,12 +17,13 @@ settling-record: ctrl layout
 	  test $$sim -eq 0 || echo "settling-record: signoff sim failed, see build/settling.log"; \
 	  test $$sim -eq 0 -a $$table -eq 0
 
-# Plot loop gain and the gain-4 step at the fast corner
+# Plot loop gain and the gain-4 step at the fast corner, the model's step beside the transistors'
 # Fast has the lowest phase margin and the longest settling of the three corners.
-datasheet-plots: ctrl layout
+datasheet-plots: ctrl layout model
 	$(DATASHEET_SIM)
 	$(PYTHON) scripts/plot_loop.py build/datasheet/spec/loop/fast doc/loop_gain.png --corner "$(DATASHEET_CORNER)"
-	$(PYTHON) scripts/plot_step.py build/datasheet/spec/step/fast/step_record.txt doc/step_g4.png --corner "$(DATASHEET_CORNER)"
+	$(PYTHON) scripts/plot_step.py build/datasheet/spec/step/fast/step_record.txt doc/step_g4.png --corner "$(DATASHEET_CORNER)" \
+	  --model build/datasheet/spec/model/fast/step_model.txt
 
 # Print the datasheet's tables from the last signoff run
 datasheet-tables:

@@ -20,11 +20,14 @@ ERROR_SPAN_MV = 5
 
 
 def read_model(path):
-    """Model step record: a header line naming time and the output, then two numbers a line."""
+    """Model step record: comment lines, a header line naming time and the output, then two numbers a line."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: model record not found")
+    # Skip the comment lines at the top, such as the model bench's own title
     lines = path.read_text().splitlines()
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
     if not lines or lines[0].split()[:1] != ["time"] or len(lines[0].split()) != 2:
         raise ValueError(f"{path}: line 1 must name two columns, time and the output")
     rows = []
