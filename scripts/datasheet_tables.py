@@ -93,16 +93,11 @@ def list_table(title, header, rows, widths=None):
     return lines
 
 
-def netlists(values, rows):
-    found = sorted({values[key][2] for key in values if key[0] in rows})
-    return ", ".join(found)
-
-
 def margin_table(values, corners):
     rows = []
     for gain in GAINS:
         rows.append([str(gain), *(f"{figure(values, MARGIN_ROWS[gain], corner, 'deg'):.1f}" for corner in corners)])
-    title = f"Phase margin with 5 pF (deg), netlist as signoff labels it: {netlists(values, MARGIN_ROWS.values())}"
+    title = "Phase margin with 5 pF (deg)"
     return list_table(title, ["Gain", *corners], rows)
 
 
@@ -116,8 +111,7 @@ def corner_table(values, corners):
             else:
                 cells.append(NOT_RUN)
         rows.append([label, unit, *cells])
-    names = {row for _, row, *_ in FIGURES}
-    title = f"Figures at each corner, netlist as signoff labels it: {netlists(values, names)}"
+    title = "Figures at each corner"
     return list_table(title, ["Figure", "Unit", *corners], rows, widths=[40, 10, *([10] * len(corners))])
 
 
