@@ -1,0 +1,213 @@
+apatite-gain datasheet
+======================
+
+apatite-gain is a programmable-gain amplifier hard macro for IHP SG13G2. It drives the 5 pF sampling capacitor of the on-chip SAR ADC with non-inverting gains of 1, 2, 4, 8 and 16, selected by one-hot pins, and it powers down between conversions. The analog part runs from a 3.0 to 3.6 V supply on sg13_hv devices over -40 to 105 C, and the gain decoder runs from the 1.2 V core supply. At gain 4, 10 kHz and 2 Vpp its distortion is -100 dBc or lower at every corner, against the specification's -70 dBc.
+
+Function
+--------
+
+The amplifier is a two-stage Miller op-amp with a PMOS input pair. One rppd ladder of sixteen equal units runs from out to vcm, and a CMOS transmission gate connects the inverting input to the tap of the selected gain. The gate sits on the sense side of the ladder, so it carries no signal current and its resistance adds neither gain error nor distortion. The gain is measured from the vcm pin:
+
+   gain = (out - vcm) / (inp - vcm)
+
+The gain decoder (pga_ctrl) passes the lowest set bit of gain0 to gain4 to the taps through level shifters. When no pin is set, gain 1 is selected. A gain change opens the old tap gate before the new one closes (break before make).
+
+In power-down every tap gate is open, every bias node is clamped to its rail and the output floats to vcm through the ladder. A low pd input and a missing dvdd both give that state, so the macro comes up powered down whatever order the supplies rise in.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - avdd, avss
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - dvdd, dvss
+     - supply
+     - 1.08 to 1.32 V
+     - supply of the gain decoder and the level shifters' inputs
+   * - inp
+     - input
+     - analog
+     - signal input, vcm plus the signal
+   * - vcm
+     - input
+     - analog
+     - mid-rail reference (avdd/2), return of the ladder current
+   * - ibias
+     - input
+     - analog
+     - 10 uA reference current, sunk by the macro
+   * - out
+     - output
+     - analog
+     - amplifier output to the ADC's sampling capacitor
+   * - gain0 to gain4
+     - input
+     - core
+     - one-hot gain select, gainK selects gain 2^K, gain 1 when none is set
+   * - pd
+     - input
+     - core
+     - power-down, active high
+
+Operating conditions
+--------------------
+
+Every figure below was taken under these conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - avdd
+     - 3.0 to 3.6 V
+   * - dvdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 105 C
+   * - ibias
+     - 10 uA from a source of 10 Mohm in parallel with 1 pF
+   * - vcm
+     - avdd/2 from 50 ohm, with 2 pF at the pin. It returns up to 31 uA of ladder current at a 1 V output.
+   * - inp
+     - driven through 1 kohm
+   * - gain and pd pins
+     - driven from the core domain by standard cells (sg13g2_buf_2)
+   * - Load on out
+     - 5 pF
+
+The corners are the specification's: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors at their high corner) and fast (ff, 3.6 V, 105 C, resistors and capacitors at their low corner), with dvdd at 1.2 V. Note that the figures bound by the loop's bandwidth (settling, phase margin) are worst at the fast corner, because the transconductance of the weakly inverted input pair falls as temperature rises.
+
+Using the macro
+---------------
+
+Drive pd from a register that resets to 1. The macro then stays powered down, with every tap open, until the firmware writes a gain and releases pd, whatever order avdd and dvdd come up in.
+
+After pd is released, and after every gain change, wait the settling time of the new gain from the table below before you start a conversion. Each figure is the longest over the three corners and, for a gain change, over the changes from every other gain. During a gain change no tap conducts for 12 to 18 ns, so the inverting input floats and the output dips by some tens of mV before it settles. The gain-change times include this dip.
+
+.. list-table:: Settling to 1 mV at the output, from the pin edge (records/settling.txt)
+   :header-rows: 1
+
+   * - Gain
+     - Output level
+     - Wake-up
+     - Gain change
+   * - 1
+     - SETTLE_G1_LEVEL
+     - SETTLE_G1_WAKE
+     - SETTLE_G1_CHANGE
+   * - 2
+     - vcm + 0.9 V
+     - SETTLE_G2_WAKE
+     - SETTLE_G2_CHANGE
+   * - 4
+     - vcm + 0.9 V
+     - SETTLE_G4_WAKE
+     - SETTLE_G4_CHANGE
+   * - 8
+     - vcm + 0.9 V
+     - SETTLE_G8_WAKE
+     - SETTLE_G8_CHANGE
+   * - 16
+     - vcm + 0.9 V
+     - SETTLE_G16_WAKE
+     - SETTLE_G16_CHANGE
+
+Keep the input within the input range of the corner. At gains 2 to 16 the output swings 2 Vpp about vcm at every corner, which needs an input of vcm plus or minus 0.5 V at gain 2 and less at the higher gains. At gain 1 the input range sets the output swing, and the output range is given below.
+
+Sources of the figures
+----------------------
+
+Every figure names its source and the run that made it.
+
+- Extracted layout: the amplifier core (pga_amp) is simulated from Magic's extraction of its drawn layout, and the bias, ladder, tap, shifter and decoder blocks from their schematics with estimated wire loads. This is the netlist of every figure of the whole macro in CI.
+- Schematic: every block from its schematic. The recorded runs that read inner nets by name use it.
+- Model: the Verilog-A model, with its parameters extracted from the transistors at the same corner.
+
+CI is the run of ``make test`` on a clean clone, which runs ``signoff run`` on signoff/apatite_gain.toml and signoff/pga_amp.toml. The recorded runs are make targets outside CI, whose results are committed under records/.
+
+Electrical characteristics
+--------------------------
+
+The worst figure of the three corners is given, with its limit where the specification sets one.
+
+CHARACTERISTICS_TABLE
+
+Phase margin
+~~~~~~~~~~~~
+
+Phase margin is taken with a Tian probe at the amplifier's inverting input, with the 5 pF load, from the extracted layout in CI.
+
+MARGIN_TABLE
+
+Figures at each corner
+~~~~~~~~~~~~~~~~~~~~~~
+
+From the extracted layout in CI. The input range is the widest interval around vcm in which out - inp stays within 1 mV of its value at vcm, in two slow DC sweeps at gain 1. It is the DC range, and the gain-1 output range that recovers from overload is narrower at the slow corner (see below).
+
+CORNER_TABLE
+
+Gain-1 output range
+~~~~~~~~~~~~~~~~~~~
+
+GAIN1_RANGE
+
+Curves
+------
+
+.. figure:: step_g4.png
+
+   The gain-4 step at the fast corner, where settling is slowest, from the extracted layout and from the model with its parameters from the same corner (``make datasheet-plots``).
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase at every gain at the fast corner, from the extracted layout (``make datasheet-plots``).
+
+.. figure:: thd_model.png
+
+   THD against frequency at every gain and corner from the model (``make thd-sweep``, records/thd_model.txt). Gains 2 to 16 swing 2 Vpp at the output. Gain 1 swings 1 Vpp, because the input range at the slow corner ends near 2.05 V.
+
+The model's THD at gain 4 and 10 kHz is 6 to 7 dB lower than the extracted transistors', because its only distortion below its bandwidth is the static cubic term of the open loop.
+
+MODEL_THD_TABLE
+
+Behavioural model
+-----------------
+
+model/apatite_gain.va is a continuous-time Verilog-A model (module apatite_gain_va) for OpenVAF, with the macro's pins in the order of its SPICE subcircuit. It covers finite gain and gain-bandwidth with the dominant and the second pole, slew as a tanh limit on the current into the compensation node, output swing as a smooth clamp below avdd and above avss, the five gains as pga_ctrl decodes the pins, a wake-up state driven by pd, and a third-order term of the open loop. It models no noise, offset, supply current or recovery from clipping. ``make model`` compiles it to build/model/apatite_gain.osdi. In ngspice, load the OSDI file with ``pre_osdi``, name the instance with N and give it a ``.model`` card of the module's name.
+
+The model bench (CI, ``model``) extracts the parameters from the transistors at each corner, runs the gain-4 step of the macro and of the model, and compares their settling times. The specification's limit on the difference is 15 %.
+
+MODEL_TABLE
+
+Control logic
+-------------
+
+pga_ctrl is combinational, with no clock. Its paths from the gain and pd pins to the level shifters are constrained against a 20 ns budget from the register's clock edge, with 4 ns for the register and 10 ns for the shifters and tap drivers. The stock OpenROAD flow places and routes it, and its timing is taken with a 5 % derate at each corner alone.
+
+FLOW_TABLE
+
+Layout
+------
+
+.. figure:: layout.png
+
+   The amplifier core (pga_amp), 114.9 um by 71.3 um, drawn from the kit's PCells by layout/pga_amp.py. The input pair is a common-centroid array with dummies, and the mirror is interdigitated. It passes the kit's DRC and LVS in CI (signoff/pga_amp.toml).
+
+Reliability
+-----------
+
+The process specification rates the gate of the hv devices at 3.3 V. This revision does not stack devices, so above an avdd of 3.3 V every CMOS gate in the avdd domain can see the whole supply. OVERSTRESS_TEXT
+
+Known limitations
+-----------------
+
+LIMITATIONS

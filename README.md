@@ -91,7 +91,19 @@ make test         # pytest, then signoff run on every configuration in signoff/
 make size-amp     # print the sizing script's table, each line with its equation
 make ctrl-bench   # Icarus benches of pga_ctrl on the RTL and the netlist
 make flow         # stock OpenROAD flow on pga_ctrl, into build/flow
+make model        # compile the Verilog-A model to build/model/apatite_gain.osdi
 ```
+
+The datasheet, doc/datasheet.rst, gives every figure with its source and run. Its curves and records come from make targets outside CI, each of which writes its committed result:
+
+| target | result | run time |
+|---|---|---|
+| `make thd-sweep` | THD of the model at every gain, 1 to 200 kHz, at the three corners, records/thd_model.txt and doc/thd_model.png | 6 min |
+| `make settling-record` | wake-up and gain-change settling at every gain and corner, records/settling.txt | 16 min |
+| `make gain1-range` | the gain-1 output range that recovers from overload, records/gain1_range.txt | GAIN1_TIME |
+| `make datasheet-plots` | loop gain and the gain-4 step at the fast corner, doc/loop_gain.png and doc/step_g4.png | 45 s |
+| `make overstress` | gate voltages of every hv device at 3.6 V, fast, records/overstress.txt | 20 s |
+| `make datasheet-tables` | the datasheet's tables from the last `signoff run` | 1 s |
 
 The sizing script reads sizing/targets.toml and the device tables in sizing/tables/, which `make device-tables` regenerates with ngspice. A test holds every size in spice/pga_amp.spice and spice/pga_bias.spice to the script's output, so a change of target must be carried into the netlists by hand. `make layout-png` writes doc/layout.png from the GDS.
 
@@ -128,6 +140,8 @@ Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.
 | ctrl | Icarus bench of pga_ctrl against a reference decode over all 64 codes, on the RTL and the synthesised netlist | 1 s |
 | ctrl_reset | Icarus test with pd high and the gain pins unknown, counting unknown outputs, on the RTL and the netlist | 1 s |
 | flow | the stock OpenROAD flow on pga_ctrl, then route, antenna and slack checks at slow and fast with a 5 % derate, scripts/flow.py | 55 s on 2 cores |
+| model | the model's parameters from pga_amp with pga_bias and the ladder, then the gain-4 step of the macro and of the model, scripts/model_bench.py | 45 to 50 s |
+| range | two DC sweeps at gain 1 from vcm to each rail, the input range and the gain-1 output range | 16 s |
 
 Every bench run fails when ngspice has fallen back to a transient operating point, which it does when gmin and source stepping both fail, because such a run can start from a wrong state. The check is scripts/op_check.py, or the bench's own post script.
 
