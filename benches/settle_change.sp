@@ -5,9 +5,14 @@ gain change settling testbench, into each gain from every other gain
 
 * gains before and after the change, and the output level above vcm after it
 * at 90 % of a 2 Vpp peak
+* Gain 1 is driven to vcm + 0.5 V, the swing of the model's THD sweep at gain 1.
+* The gain-1 range record ends its usable range at vcm + 0.7 V at slow, vcm + 1.0 V
+* at tt and vcm + 1.35 V at fast, so vcm + 0.5 V is the lower level at every
+* corner, while vcm + 0.9 V lies beyond the usable range at slow.
 .param from=16
 .param to=1
 .param level=0.9
+.param follower=0.5
 .param release=0.1u
 .param change={release + 1u + 0.1u*from}
 
@@ -15,10 +20,10 @@ gain change settling testbench, into each gain from every other gain
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
-* macro with the input at vcm plus level over the new gain
+* macro with the input at vcm plus level over the new gain, or follower at gain 1
 xdut avdd 0 dvdd 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd apatite_gain
 xpins 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd sig logic0 logic1 logic2 logic3 logic4 logicpd bench_pins
-vsig sig 0 {vmid + level/to}
+vsig sig 0 {vmid + (to == 1 ? follower : level/to)}
 
 * gain pins, both moving at the change with 5 ns edges
 vl0 logic0 0 pwl(0 {from == 1 ? dvdd : 0} {change} {from == 1 ? dvdd : 0} {change + 5n} {to == 1 ? dvdd : 0})

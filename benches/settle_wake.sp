@@ -4,15 +4,20 @@ wake-up settling testbench, power-down released at each gain
 .param vmid={vdd/2}
 
 * gain under test, and the output level above vcm at 90 % of a 2 Vpp peak
+* Gain 1 is driven to vcm + 0.5 V, the swing of the model's THD sweep at gain 1.
+* The gain-1 range record ends its usable range at vcm + 0.7 V at slow, vcm + 1.0 V
+* at tt and vcm + 1.35 V at fast, so vcm + 0.5 V is the lower level at every
+* corner, while vcm + 0.9 V lies beyond the usable range at slow.
 .param gain=4
 .param level=0.9
+.param follower=0.5
 .param release=0.1u
 
 * supplies
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
-* macro with the input at vcm plus level over the gain
+* macro with the input at vcm plus level over the gain, or follower at gain 1
 xdut avdd 0 dvdd 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd apatite_gain
 xpins 0 inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd sig logic0 logic1 logic2 logic3 logic4 logicpd bench_pins
 vl0 logic0 0 {gain == 1 ? dvdd : 0}
@@ -20,7 +25,7 @@ vl1 logic1 0 {gain == 2 ? dvdd : 0}
 vl2 logic2 0 {gain == 4 ? dvdd : 0}
 vl3 logic3 0 {gain == 8 ? dvdd : 0}
 vl4 logic4 0 {gain == 16 ? dvdd : 0}
-vsig sig 0 {vmid + level/gain}
+vsig sig 0 {vmid + (gain == 1 ? follower : level/gain)}
 
 * start powered down, because the active operating point does not always converge
 vlpd logicpd 0 pwl(0 {dvdd} {release} {dvdd} {release + 5n} 0)

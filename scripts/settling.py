@@ -147,6 +147,7 @@ def format_table(results, band):
     """Lines of the settling record from {corner: corner_results}."""
     lines = [f"Band {band * 1e3:g} mV. Wake-up is timed from the pd pin, a gain change from the first gain pin edge,",
              "both at the macro's pins. The gain-change figure is the longest over changes from every other gain.",
+             "The output ends at vcm + 0.9 V at gains 2 to 16, and at vcm + 0.5 V at gain 1.",
              "",
              f"{'gain':>4}  {'corner':<6}  {'wake-up us':>10}  {'gain-change us':>14}  {'from gain':>9}"]
     failures = []
