@@ -74,3 +74,9 @@ Model slow against the transistors
 
 Distortion floor of the model's sweep
    With gear integration at 256 points a period, the THD sweep of the model read a floor near -104 dBc, above the model's own distortion at low gain. The sweep runs with trapezoidal integration at 1024 points a period, and its record prints the floor at each corner and tone.
+
+Gain-1 overload at the slow corner
+   The first settling record drove every gain to vcm + 0.9 V, so gain 1 had 2.4 V at its input at slow (ss, 3.0 V, -40 C), inside the DC input range of 0.316 to 2.494 V. The changes into gain 1 from gains 2 to 16 left the output at the rail near 2.97 V, and the wake-up overshot to 2.48 V and crept back at about 1 mV in 80 ns, so none of them settled. A search in 50 mV steps at each corner (``make gain1-range``) showed that the change from a clipped gain 16 fails first at every corner, and the wake-up and the input step one or two levels further out. Every failing case starts with the output, and so fb, above the input, either at the rail or after an overshoot. The usable upper end falls from avdd - 0.45 V at fast to avdd - 0.8 V at slow, as the pair's headroom does. This fits a tail that has no headroom while fb is above the pair's common-mode range, so the first stage carries almost no current and the second stage's gate recovers slowly. The tail current itself was not probed. The datasheet states the usable gain-1 input range, in which the wake-up, a step from vcm and a change from gain 16 each settle to 1 mV within 1 us, next to the DC range, and the settling record drives gain 1 to vcm + 0.5 V.
+
+Gain change stopped by a short release edge
+   The settle_change deck released pd with a 5 ns edge at the bench buffer's input, and the change from gain 16 to gain 1 stopped with "timestep too small" at tt, twice. The deck releases pd with a 20 ns edge.
