@@ -2,13 +2,9 @@
 
 SETTLING := signoff sim records/settling.toml settle_wake settle_change --corner tt,slow,fast -j 2 --samples 0 --out build/settling
 SETTLING_TABLE := $(PYTHON) scripts/settling.py table build/settling
-<<<<<<< HEAD
-DATASHEET_SIM := signoff sim signoff/apatite_gain.toml loop step model --corner fast -j 3 --samples 0 --out build/datasheet
-=======
 GAIN1_RANGE := signoff sim records/gain1_range.toml gain1_range --corner tt,slow,fast --at side=1,-1 -j 2 --samples 0 --out build/gain1_range
 GAIN1_RANGE_TABLE := $(PYTHON) scripts/gain1_range.py table build/gain1_range
-DATASHEET_SIM := signoff sim signoff/apatite_gain.toml loop step --corner fast -j 2 --samples 0 --out build/datasheet
->>>>>>> wt-gain1
+DATASHEET_SIM := signoff sim signoff/apatite_gain.toml loop step model --corner fast -j 3 --samples 0 --out build/datasheet
 DATASHEET_CORNER := fast corner (ff, 3.6 V, 105 C)
 
 .PHONY: settling-record gain1-range datasheet-plots datasheet-tables
@@ -23,9 +19,6 @@ settling-record: ctrl layout model
 	  test $$sim -eq 0 || echo "settling-record: signoff sim failed, see build/settling.log"; \
 	  test $$sim -eq 0 -a $$table -eq 0
 
-<<<<<<< HEAD
-# Plot loop gain and the gain-4 step at the fast corner, the model's step beside the transistors'
-=======
 # Search the usable input range at gain 1
 # Each side of vcm is its own run, and the three corners take about 16 minutes on two cores.
 gain1-range: ctrl layout model
@@ -36,8 +29,7 @@ gain1-range: ctrl layout model
 	  test $$sim -eq 0 || echo "gain1-range: signoff sim failed, see build/gain1_range.log"; \
 	  test $$sim -eq 0 -a $$table -eq 0
 
-# Plot loop gain and the gain-4 step at the fast corner
->>>>>>> wt-gain1
+# Plot loop gain and the gain-4 step at the fast corner, the model's step beside the transistors'
 # Fast has the lowest phase margin and the longest settling of the three corners.
 datasheet-plots: ctrl layout model
 	$(DATASHEET_SIM)
