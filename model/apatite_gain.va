@@ -17,6 +17,12 @@ module apatite_gain_va(avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain
     // as the DC extraction fits it: ve = (vo + a3 vo^3) / a0, a3 in 1/V^2.
     parameter real a3 = 0;
 
+    // Output stage after the dominant pole, vo = x - a2_out x^2 - a3_out x^3 of its input x.
+    // a2_out in 1/V, second-order term of xm5's current against its gate, fitted to HD2 at 100 kHz
+    // a3_out in 1/V^2, third-order term of the same, fitted to the rest of the THD at 100 kHz
+    parameter real a2_out = 0;
+    parameter real a3_out = 0;
+
     // large signal
     parameter real slew_rise = 7e6 from (0:inf);
     parameter real slew_fall = 7e6 from (0:inf);
@@ -33,7 +39,7 @@ module apatite_gain_va(avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain
     parameter real rout = 10 from (0:inf);
     parameter real rbias = 100e3 from (0:inf);
 
-    real wu, wp2, half, vo, hi, lo, ve, knee, drive, awake, enable;
+    real wu, wp2, half, vo, hi, lo, ve, knee, drive, awake, enable, swing, stage;
     real b0, b1, b2, b3, b4, beta;
 
     analog function real softplus;
@@ -41,6 +47,14 @@ module apatite_gain_va(avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain
         real x;
         begin
             softplus = max(x, 0.0) + ln(1.0 + exp(-abs(x)));
+        end
+    endfunction
+
+    analog function real clamp;
+        input x, lo, hi, knee;
+        real x, lo, hi, knee;
+        begin
+            clamp = x - knee * softplus((x - hi) / knee) + knee * softplus((lo - x) / knee);
         end
     endfunction
 
@@ -76,8 +90,9 @@ module apatite_gain_va(avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain
              + (1 - b0) * (1 - b1) * (1 - b2) * (1 - b3) * (1 - b4);
 
         // Error voltage with the cubic term
+        // The output stage's cubic is part of the DC cubic a3, so only the rest of a3 is placed here.
         vo = V(second);
-        ve = V(inp, vcm) - beta * V(out, vcm) - a3 * vo * vo * vo / a0;
+        ve = V(inp, vcm) - beta * V(out, vcm) - (a3 - a3_out) * vo * vo * vo / a0;
 
         // Slew limit on the current into the compensation node
         knee = (ve >= 0) ? slew_rise / wu : slew_fall / wu;
@@ -97,10 +112,14 @@ module apatite_gain_va(avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain
         hi = V(avdd, vcm) - swing_high;
         lo = V(avss, vcm) + swing_low;
 
+        // Output stage nonlinearity
+        // Take the powers of the clamped swing and clamp again, so the terms stay bounded
+        // when the dominant node runs far out in overload and the swing limits stay exact.
+        swing = clamp(V(dominant), lo, hi, clamp_knee);
+        stage = clamp(V(dominant) - a2_out * swing * swing - a3_out * swing * swing * swing, lo, hi, clamp_knee);
+
         // Second pole
-        I(second) <+ ddt(V(second)) / wp2 + V(second);
-        I(second) <+ -(V(dominant) - clamp_knee * softplus((V(dominant) - hi) / clamp_knee)
-                       + clamp_knee * softplus((lo - V(dominant)) / clamp_knee));
+        I(second) <+ ddt(V(second)) / wp2 + V(second) - stage;
 
         // Drive out as a voltage behind rout, so the load and the ladder need no model
         I(out, avss) <+ (V(out, vcm) - V(second)) / rout;

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import model_params
+import thd
 from measure import read_tian
 from record import read_table
 
@@ -16,6 +17,9 @@ ROOT = Path.cwd()
 BAND = 1e-3
 STEP_GAIN = 4
 MODEL_NAME = "pga_model"
+MODEL_THD_OPTIONS = "option method=trap reltol=1e-7 vntol=1e-10 abstol=1e-15"
+THD_SOURCE = re.compile(r"^vsig sig 0 sin\(\{vdd/2\} ([\d.]+) ([\d.]+k?)\)$", re.MULTILINE)
+THD_TOLERANCE_DB = 0.5
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # A transient op counts as a failure, because the run may start from a wrong state
 FAILED_RUN = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|transient op started",
@@ -169,21 +173,48 @@ wrdata model_tran.txt v(sig) v(out) v(en) iavdd
 """
 
 
-def step_deck(settings, model_card=None):
-    """benches/step.sp with the corner's includes, or with the model in place of the macro."""
-    text = (ROOT / "benches" / "step.sp").read_text()
+def macro_deck(settings, bench, record, model_card=None, model_record=None):
+    """A deck of benches/ with the corner's includes, or with the model in place of the macro."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, body = text.split("\n", 1)
     instance = re.compile(r"^xdut (.*) apatite_gain$", re.MULTILINE)
-    if len(instance.findall(body)) != 1 or body.count("wrdata step_record.txt") != 1:
-        raise BenchError("benches/step.sp no longer has one xdut line and one step_record.txt")
+    if len(instance.findall(body)) != 1 or body.count(f"wrdata {record}") != 1:
+        raise BenchError(f"benches/{bench}.sp no longer has one xdut line and one {record}")
     includes = f".include {settings['SIGNOFF_HEADER']}\n.include {settings['cells']}\n"
     if model_card is None:
         includes += f".include {settings['SIGNOFF_NETLIST']}\n"
         return f"{title}, transistors\n{includes}{body}"
     body = body.replace(".include spice/apatite_gain.spice\n", "")
     body = instance.sub(lambda match: f"ndut {match.group(1)} {MODEL_NAME}\n{model_card}", body)
-    body = body.replace("wrdata step_record.txt", "wrdata model_step_record.txt")
+    body = body.replace(f"wrdata {record}", f"wrdata {model_record}")
     return f"{title}, Verilog-A model\n{includes}{body}"
+
+
+def step_deck(settings, model_card=None):
+    return macro_deck(settings, "step", "step_record.txt", model_card, "model_step_record.txt")
+
+
+def thd_deck(settings, model_card=None):
+    """benches/thd_hf.sp, with the model integrated by trap at tight tolerances.
+
+    The model's harmonics lie 40 dB and more under the kit's reltol of 1e-4,
+    which would leave gear's own error in the spectrum.
+    """
+    text = macro_deck(settings, "thd_hf", "thd_record.txt", model_card, "model_thd_record.txt")
+    if model_card is None:
+        return text
+    if text.count("set num_threads=1\n") != 1:
+        raise BenchError("benches/thd_hf.sp no longer sets num_threads once in its control block")
+    return text.replace("set num_threads=1\n", f"set num_threads=1\n{MODEL_THD_OPTIONS}\n")
+
+
+def thd_tone():
+    """Amplitude and frequency of the input tone of benches/thd_hf.sp."""
+    found = THD_SOURCE.findall((ROOT / "benches" / "thd_hf.sp").read_text())
+    if len(found) != 1:
+        raise BenchError(f"benches/thd_hf.sp has {len(found)} sine sources on sig, the fit needs one")
+    amplitude, tone = (float(field.replace("k", "e3")) for field in found[0])
+    return amplitude, tone
 
 
 def write_step(path, time, out, source):
@@ -221,6 +252,59 @@ def extract(folder, vdd):
     return parameters, a0_loop
 
 
+def read_harmonics(path, tone):
+    time, value = thd.read_record(path)
+    return model_params.harmonic_ratios(time, value, tone)
+
+
+def harmonic_dbc(ratios, order):
+    return 20 * np.log10(abs(ratios[order]))
+
+
+def fit_output_stage(folder, settings, parameters):
+    """a2_out and a3_out from the transistors' THD at 100 kHz, and the figures of the fit."""
+    amplitude, tone = thd_tone()
+    run_deck(folder, "model_thd_transistors", thd_deck(settings), ["thd_record.txt"])
+    target_thd, measured = read_harmonics(folder / "thd_record.txt", tone)
+    target = model_params.lumped_target(target_thd, measured)
+    print(f"model: transistors at {tone / 1e3:g} kHz, THD {target_thd:.2f} dBc, "
+          f"HD2 {harmonic_dbc(measured, 2):.2f} dBc, HD3 {harmonic_dbc(measured, 3):.2f} dBc, "
+          f"HD3 with the higher harmonics {harmonic_dbc(target, 3):.2f} dBc")
+
+    # First guess from the loop gain at each harmonic
+    swing = STEP_GAIN * amplitude
+    loop = {order: parameters["gbw"] / (STEP_GAIN * order * tone) for order in model_params.OUTPUT_STAGE_ORDERS}
+    first = {2: 2 * abs(target[2]) * loop[2] / swing, 3: 4 * abs(target[3]) * loop[3] / swing ** 2}
+
+    runs = []
+
+    def simulate(coefficients):
+        trial = dict(parameters, a2_out=coefficients[2], a3_out=coefficients[3])
+        name = f"model_thd_{len(runs) + 1}"
+        run_deck(folder, name, thd_deck(settings, model_params.model_card(MODEL_NAME, trial)),
+                 ["model_thd_record.txt"])
+        total, ratios = read_harmonics(folder / "model_thd_record.txt", tone)
+        (folder / "model_thd_record.txt").rename(folder / f"{name}_record.txt")
+        runs.append((total, ratios))
+        print(f"model: a2_out {coefficients[2]:.4g} /V, a3_out {coefficients[3]:.4g} /V2, THD {total:.2f} dBc, "
+              f"HD2 {harmonic_dbc(ratios, 2):.2f} dBc, HD3 {harmonic_dbc(ratios, 3):.2f} dBc", flush=True)
+        return total, ratios
+
+    coefficients, model_thd, count = model_params.fit_output_stage(simulate, target_thd, target, first,
+                                                                   THD_TOLERANCE_DB)
+    ratios = runs[-1][1]
+    figures = {
+        "thd_100k_tran_dbc": target_thd,
+        "thd_100k_model_dbc": model_thd,
+        "hd2_100k_tran_dbc": harmonic_dbc(measured, 2),
+        "hd2_100k_model_dbc": harmonic_dbc(ratios, 2),
+        "hd3_100k_tran_dbc": harmonic_dbc(measured, 3),
+        "hd3_100k_model_dbc": harmonic_dbc(ratios, 3),
+        "thd_model_runs": count,
+    }
+    return {"a2_out": coefficients[2], "a3_out": coefficients[3]}, figures
+
+
 def settling(folder, record, source):
     table = read_table(folder / record, ["v(sig)", "v(out)"])
     results = model_params.step_settling(table["time"], table["v(sig)"], table["v(out)"], BAND)
@@ -239,6 +323,10 @@ def main():
         run_deck(folder, "model_loop", loop_deck(settings), ["model_loop.txt"])
         run_deck(folder, "model_gain4", gain4_deck(settings), ["model_dc.txt", "model_tran.txt"])
         parameters, a0_loop = extract(folder, settings["vdd"])
+
+        # Fit the output stage to the transistors' THD
+        stage, thd_figures = fit_output_stage(folder, settings, parameters)
+        parameters.update(stage)
         model_params.write_parameters(folder / "model_parameters.toml", parameters, corner)
 
         # Step the macro and the model
@@ -258,6 +346,9 @@ def main():
         "gbw_mhz": parameters["gbw"] / 1e6,
         "p2_mhz": parameters["p2"] / 1e6,
         "a3_per_v2": parameters["a3"],
+        "a2_out_per_v": parameters["a2_out"],
+        "a3_out_per_v2": parameters["a3_out"],
+        **thd_figures,
         "slew_rise_v_us": parameters["slew_rise"] / 1e6,
         "slew_fall_v_us": parameters["slew_fall"] / 1e6,
         "swing_low_v": parameters["swing_low"],

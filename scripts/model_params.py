@@ -6,9 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+import thd
 from measure import crossings, first_crossing, step_settling  # noqa: F401
 
-PARAMETER_NAMES = ("a0", "gbw", "p2", "a3", "slew_rise", "slew_fall", "swing_low", "swing_high", "tau_wake")
+PARAMETER_NAMES = ("a0", "gbw", "p2", "a3", "a2_out", "a3_out", "slew_rise", "slew_fall", "swing_low", "swing_high",
+                   "tau_wake")
+OUTPUT_STAGE_ORDERS = (2, 3)
 
 
 def loop_fit(frequency, loop, gain):
@@ -141,6 +144,100 @@ def wake_tau(time, enable, current):
     if not reached:
         raise ValueError("supply current never reaches 1 - 1/e of its step")
     return reached[0][0] - release
+
+
+def harmonic_ratios(time, value, tone, orders=OUTPUT_STAGE_ORDERS):
+    """THD in dBc and each harmonic over the fundamental, as complex ratios.
+
+    The fundamental's phase is taken out of every harmonic (order k is turned
+    back by k times that phase), so the ratios of two records at the same tone
+    compare directly.
+    """
+    power, periods = thd.coherent_spectrum(time, value, tone)
+    total = thd.thd_dbc(power, periods)
+    window = np.asarray(value[:-1], dtype=float)
+    spectrum = np.fft.rfft(window - np.mean(window))
+    fundamental = spectrum[periods]
+    rotation = fundamental / abs(fundamental)
+    ratios = {}
+    for order in orders:
+        if order * periods >= len(power):
+            raise ValueError(f"harmonic {order} lies above Nyquist")
+        ratios[order] = complex(spectrum[order * periods] / (abs(fundamental) * rotation ** order))
+    return total, ratios
+
+
+def lumped_target(total_dbc, ratios):
+    """The ratios with the power of every harmonic they leave out added to the highest order.
+
+    The output stage has no term above the cubic, so its third harmonic
+    carries the rest of the transistors' THD and the model's THD can match.
+    """
+    top = max(ratios)
+    power = 10 ** (total_dbc / 10)
+    rest = power - sum(abs(ratios[order]) ** 2 for order in ratios if order != top)
+    if not rest >= abs(ratios[top]) ** 2 * (1 - 1e-9):
+        raise ValueError(f"THD of {total_dbc:.2f} dBc is below the sum of its own harmonics")
+    lumped = dict(ratios)
+    lumped[top] = ratios[top] * math.sqrt(max(rest, 0) / abs(ratios[top]) ** 2)
+    return lumped
+
+
+def output_stage_step(baseline, trial, coefficients, target):
+    """Output-stage coefficients that bring each harmonic to the target's level.
+
+    Each harmonic is taken as linear in its own coefficient, h = b + c s, with
+    b from the run with every coefficient at zero and s from the trial run.
+    The coefficient solves |b + c s| = |target|, and of the two roots the one
+    nearer the least-squares fit of the target's phasor is kept, so the
+    target's phase sets the sign.
+    """
+    result = {}
+    for order, coefficient in coefficients.items():
+        if coefficient == 0:
+            raise ValueError(f"the trial coefficient of order {order} is zero")
+        offset = baseline[order]
+        slope = (trial[order] - offset) / coefficient
+        goal = target[order]
+        if not abs(slope) > 0:
+            raise ValueError(f"harmonic {order} does not move with its coefficient")
+        least = ((goal - offset) * slope.conjugate()).real / abs(slope) ** 2
+
+        # Solve |b + c s|^2 = |target|^2 for c
+        quadratic = abs(slope) ** 2
+        linear = 2 * (offset * slope.conjugate()).real
+        constant = abs(offset) ** 2 - abs(goal) ** 2
+        discriminant = linear ** 2 - 4 * quadratic * constant
+        if discriminant < 0:
+            floor = 20 * math.log10(abs(offset + least * slope))
+            raise ValueError(f"harmonic {order} of the model cannot fall to {20 * math.log10(abs(goal)):.1f} dBc, "
+                             f"its lowest is {floor:.1f} dBc")
+        roots = [(-linear + sign * math.sqrt(discriminant)) / (2 * quadratic) for sign in (1, -1)]
+        result[order] = min(roots, key=lambda root: abs(root - least))
+    return result
+
+
+def fit_output_stage(simulate, target_thd, target, first, tolerance_db=0.5, corrections=2):
+    """Output-stage coefficients whose model THD matches the transistors'.
+
+    simulate(coefficients) returns (THD in dBc, harmonic ratios) of one model
+    run. One run with the coefficients at zero and one at first give each
+    harmonic's offset and slope, then each correction is checked by a run.
+    Returns (coefficients, THD, runs), or raises after corrections misses.
+    """
+    zero = {order: 0.0 for order in first}
+    _, baseline = simulate(zero)
+    coefficients = dict(first)
+    _, ratios = simulate(coefficients)
+    runs = 2
+    for _ in range(corrections):
+        coefficients = output_stage_step(baseline, ratios, coefficients, target)
+        total, ratios = simulate(coefficients)
+        runs += 1
+        if abs(total - target_thd) <= tolerance_db:
+            return coefficients, total, runs
+    raise ValueError(f"model THD is {total:.2f} dBc after {runs} runs, the transistors' {target_thd:.2f} dBc, "
+                     f"more than {tolerance_db:g} dB apart")
 
 
 def settle_error_pct(model, transistors):

@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROW = re.compile(r"^corner (\w+)\s+(\d+)\s+(.*)$")
 TONES = re.compile(r"^corner (\w+) gain((?:\s+[\d.]+k)+)\s*$")
+TRANSISTORS = re.compile(r"^corner (\w+) gain 4 ([\d.]+) kHz(?: \(fitted\))?: .*extracted transistors (-?[\d.]+) dBc$")
 
 
 def read_sweeps(path):
@@ -36,6 +37,17 @@ def read_sweeps(path):
     return sweeps
 
 
+def read_transistors(path):
+    """{corner: [(tone in Hz, dBc)]} of the transistors at gain 4."""
+    points = {}
+    with open(path) as handle:
+        for line in handle:
+            found = TRANSISTORS.match(line.rstrip("\n"))
+            if found:
+                points.setdefault(found.group(1), []).append((float(found.group(2)) * 1e3, float(found.group(3))))
+    return points
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot THD against frequency from the model's record")
     parser.add_argument("record")
@@ -43,6 +55,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         sweeps = read_sweeps(arguments.record)
+        transistors = read_transistors(arguments.record)
     except (OSError, ValueError) as error:
         print(f"plot_thd_model: error: {error}", file=sys.stderr)
         return 1
@@ -54,6 +67,9 @@ def main(argv=None):
             points = [(tone, value) for tone, value in zip(tones, values) if value is not None]
             if points:
                 axis.semilogx(*zip(*points), marker="o", markersize=3, label=f"gain {gain}, {1 if gain == 1 else 2} Vpp")
+        if transistors.get(corner):
+            axis.semilogx(*zip(*transistors[corner]), linestyle="none", marker="x", markersize=7, color="black",
+                          label="transistors, gain 4")
         axis.set_title(f"model, {corner}")
         axis.set_xlabel("frequency (Hz)")
         axis.grid(True, which="both", alpha=0.3)

@@ -127,7 +127,12 @@ def main(argv=None):
              "# THD in dBc of the Verilog-A model, harmonics 2 to 9, coherent FFT of 4 periods at 1024 samples a period",
              f"# output {2 * OUTPUT_AMPLITUDE:g} Vpp at gains 2 to 16, {2 * GAIN1_AMPLITUDE:g} Vpp at gain 1, "
              "because the input range at 3.0 V, slow ends near 2.05 V",
-             "# model parameters from the model bench at the same corner, transistors from the thd bench (extracted core)"]
+             "# model distortion: the DC cubic a3 of the open loop, fitted to a DC sweep at gain 4, and the output stage's "
+             "a2_out and a3_out after the dominant pole,",
+             "# fitted by the model bench to the transistors' HD2 and the rest of their THD at gain 4, 100 kHz, 2 Vpp (thd_hf deck), "
+             "so the 10 kHz rows check a point the fit did not use",
+             "# model parameters from the model bench at the same corner, transistors from the thd and thd_hf decks "
+             "(extracted core)"]
 
     for corner in arguments.corners:
         # Extract the parameters at the corner
@@ -148,10 +153,11 @@ def main(argv=None):
             lines.append(f"corner {corner} failed: {error}")
             failures += 1
             continue
-        settle = re.search(r"settle_err_pct=([-+.\de]+)", output)
+        bench = {name: re.search(rf"{name}=([-+.\de]+)", output)
+                 for name in ("settle_err_pct", "thd_100k_model_dbc", "thd_100k_tran_dbc")}
         lines.append(f"corner {corner} parameters: " + " ".join(f"{key}={value:.4g}" for key, value in parameters.items()))
-        if settle:
-            lines.append(f"corner {corner} settle_err_pct {settle.group(1)}")
+        if bench["settle_err_pct"]:
+            lines.append(f"corner {corner} settle_err_pct {bench['settle_err_pct'].group(1)}")
         card = model_params.model_card("pga_model", parameters)
 
         # Sweep gain and tone, two simulations at a time
@@ -175,14 +181,14 @@ def main(argv=None):
             print(f"thd_sweep: {corner} gain {gain} done", flush=True)
 
         # Floor of the simulation and the FFT, with the model made linear
-        linear = dict(parameters, a3=0.0, slew_rise=1e12, slew_fall=1e12)
+        linear = dict(parameters, a3=0.0, a2_out=0.0, a3_out=0.0, slew_rise=1e12, slew_fall=1e12)
         floor_card = model_params.model_card("pga_model", linear)
         with ThreadPoolExecutor(max_workers=2) as pool:
             floors = list(pool.map(
                 lambda tone: run_point(runs / f"floor_{corner}" / f"g4_{tone:.0f}", header, floor_card, 4, tone), TONES))
         lines.append(f"corner {corner} floor " + " ".join(
             f"{value:9.2f}" if value is not None else "   failed" for value, _ in floors)
-            + "  (gain 4, a3 = 0, no slew limit)")
+            + "  (gain 4, a3, a2_out and a3_out at 0, no slew limit)")
         failures += sum(1 for value, _ in floors if value is None)
 
         # Compare with the transistors at 10 kHz and gain 4
@@ -194,6 +200,14 @@ def main(argv=None):
         else:
             model_text = f"{model_10k:.2f}" if model_10k is not None else "failed"
             lines.append(f"corner {corner} gain 4 10 kHz: model {model_text} dBc, extracted transistors {transistors:.2f} dBc")
+
+        # Report the fitted point from the model bench
+        if bench["thd_100k_model_dbc"] and bench["thd_100k_tran_dbc"]:
+            lines.append(f"corner {corner} gain 4 100 kHz (fitted): model {float(bench['thd_100k_model_dbc'].group(1)):.2f} dBc, "
+                         f"extracted transistors {float(bench['thd_100k_tran_dbc'].group(1)):.2f} dBc")
+        else:
+            failures += 1
+            lines.append(f"corner {corner} gain 4 100 kHz: the model bench printed no THD figures")
 
     lines.append(f"failures {failures}")
     Path(arguments.record).write_text("\n".join(lines) + "\n")

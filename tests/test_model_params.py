@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_params  # noqa: E402
+import thd  # noqa: E402
 from record import read_table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -218,8 +219,8 @@ def test_settle_error_refuses_a_missing_edge():
 # Parameter files and records
 
 def parameters():
-    return {"a0": 1.4e4, "gbw": 12e6, "p2": 18e6, "a3": 0.05, "slew_rise": 10e6, "slew_fall": 11e6,
-            "swing_low": 0.03, "swing_high": 0.04, "tau_wake": 0.3e-6}
+    return {"a0": 1.4e4, "gbw": 12e6, "p2": 18e6, "a3": 0.05, "a2_out": 1.5e-3, "a3_out": -1.8e-3,
+            "slew_rise": 10e6, "slew_fall": 11e6, "swing_low": 0.03, "swing_high": 0.04, "tau_wake": 0.3e-6}
 
 
 def test_parameters_survive_a_round_trip(tmp_path):
@@ -231,6 +232,7 @@ def test_parameters_survive_a_round_trip(tmp_path):
     card = model_params.model_card("pga_model", read)
     assert card.startswith(".model pga_model apatite_gain_va ")
     assert "tau_wake=3.000000e-07" in card
+    assert "a3_out=-1.800000e-03" in card
 
 
 def test_parameters_refuse_a_missing_value(tmp_path):
@@ -250,3 +252,164 @@ def test_parameters_refuse_a_garbled_file():
 def test_a_cut_loop_record_fails():
     with pytest.raises(ValueError, match="line end|fields"):
         read_table(CASES / "model_loop_cut.txt", ["v1r"], scale="frequency")
+
+
+# Harmonics of a record
+
+TONE = 100e3
+
+
+def tone_record(path, ratios, phase=0.7, periods=4, samples_per_period=512, amplitude=1.0):
+    """Output tone whose harmonics have the given ratios to the fundamental, its phase taken out."""
+    samples = periods * samples_per_period + 1
+    time = 20e-6 + np.arange(samples) / (samples_per_period * TONE)
+    angle = 2 * math.pi * TONE * time + phase
+    out = amplitude * np.cos(angle)
+    for order, ratio in ratios.items():
+        out += amplitude * abs(ratio) * np.cos(order * angle + np.angle(ratio))
+    lines = [" time              v(out)            v(vcm)"]
+    lines += [f" {moment:.10e}  {1.65 + level:.10e}  {1.65:.10e}" for moment, level in zip(time, out)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_ratios(path):
+    time, value = thd.read_record(path)
+    return model_params.harmonic_ratios(time, value, TONE)
+
+
+@pytest.mark.parametrize("phase", [0.7, -2.1])
+def test_harmonic_ratios_take_out_the_fundamental_phase(tmp_path, phase):
+    ratios = {2: 4e-5 * np.exp(-0.9j), 3: -2.5e-5 * np.exp(0.4j)}
+    total, found = read_ratios(tone_record(tmp_path / "record.txt", ratios, phase=phase))
+    print(f"  THD {total:.2f} dBc, HD2 {found[2]:.3g}, HD3 {found[3]:.3g}")
+    for order, ratio in ratios.items():
+        assert abs(found[order]) == pytest.approx(abs(ratio), rel=0.01)
+        assert abs(np.angle(found[order] / ratio)) < math.radians(1)
+    assert total == pytest.approx(10 * math.log10(abs(ratios[2]) ** 2 + abs(ratios[3]) ** 2), abs=0.05)
+
+
+def test_harmonic_ratios_do_not_scale_with_the_swing(tmp_path):
+    ratios = {2: 3e-4, 3: 1e-4j}
+    _, small = read_ratios(tone_record(tmp_path / "small.txt", ratios, amplitude=0.5))
+    _, large = read_ratios(tone_record(tmp_path / "large.txt", ratios, amplitude=1.0))
+    assert small[2] == pytest.approx(large[2], rel=1e-3)
+    assert small[3] == pytest.approx(large[3], rel=1e-3)
+
+
+def test_harmonic_ratios_refuse_a_cut_record():
+    with pytest.raises(ValueError, match="line end"):
+        read_ratios(CASES / "model_thd_cut.txt")
+
+
+def test_harmonic_ratios_refuse_a_garbled_record():
+    with pytest.raises(ValueError, match="fields"):
+        read_ratios(CASES / "model_thd_garbled.txt")
+
+
+def test_harmonic_ratios_refuse_a_missing_record(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_ratios(tmp_path / "none.txt")
+
+
+def test_harmonic_ratios_refuse_a_broken_period(tmp_path):
+    path = tone_record(tmp_path / "record.txt", {2: 1e-4})
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-100]) + "\n")
+    with pytest.raises(ValueError, match="whole number"):
+        read_ratios(path)
+
+
+# Output stage fit
+
+OFFSET = {2: 2e-6 * np.exp(0.3j), 3: 1.1e-5 * np.exp(1.8j)}
+SLOPE = {2: 3.3e-2 * np.exp(-1.6j), 3: 2.5e-2 * np.exp(-1.7j)}
+
+
+def linear_model(coefficients, offset=OFFSET, slope=SLOPE):
+    return {order: offset[order] + coefficients[order] * slope[order] for order in coefficients}
+
+
+def test_output_stage_step_finds_the_coefficients():
+    truth = {2: 1.5e-3, 3: 1.75e-3}
+    first = {2: 1e-3, 3: 1e-3}
+    found = model_params.output_stage_step(linear_model({2: 0.0, 3: 0.0}), linear_model(first), first,
+                                           linear_model(truth))
+    print(f"  a2_out {found[2]:.5g}, a3_out {found[3]:.5g}")
+    assert found == pytest.approx(truth, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_output_stage_step_takes_the_sign_from_the_phase(sign):
+    truth = {2: sign * 1.5e-3, 3: sign * 1.75e-3}
+    first = {2: 1e-3, 3: 1e-3}
+    offset = {**OFFSET, 2: 0j}
+    found = model_params.output_stage_step(linear_model({2: 0.0, 3: 0.0}, offset), linear_model(first, offset), first,
+                                           linear_model(truth, offset))
+    assert found == pytest.approx(truth, rel=1e-6)
+
+
+def test_output_stage_step_refuses_an_unreachable_level():
+    offset = {3: 1e-4 + 0j}
+    slope = {3: 1e-2j}
+    first = {3: 1e-3}
+    with pytest.raises(ValueError, match="cannot fall"):
+        model_params.output_stage_step(offset, linear_model(first, offset, slope), first, {3: 1e-5 + 0j})
+
+
+def test_output_stage_step_refuses_a_dead_coefficient():
+    first = {2: 1e-3, 3: 1e-3}
+    with pytest.raises(ValueError, match="does not move"):
+        model_params.output_stage_step(OFFSET, OFFSET, first, linear_model({2: 1e-3, 3: 1e-3}))
+
+
+def bent_model(extra_db=0.0):
+    """Phasors a little off linear in the coefficients, as the model's are, and the runs it was asked for."""
+    calls = []
+
+    def simulate(coefficients):
+        calls.append(dict(coefficients))
+        ratios = linear_model(coefficients)
+        ratios[3] += 0.2 * coefficients[3] ** 2 * SLOPE[3] / 1e-3
+        power = sum(abs(value) ** 2 for value in ratios.values())
+        return 10 * math.log10(power) + extra_db, ratios
+
+    return simulate, calls
+
+
+def test_fit_output_stage_meets_the_target_in_few_runs():
+    truth = {2: 1.5e-3, 3: 1.75e-3}
+    target = linear_model(truth)
+    target_thd = 10 * math.log10(sum(abs(value) ** 2 for value in target.values()))
+    simulate, calls = bent_model()
+    coefficients, total, runs = model_params.fit_output_stage(simulate, target_thd, target, {2: 1e-3, 3: 1e-3})
+    print(f"  {runs} runs, THD {total:.2f} dBc against {target_thd:.2f} dBc")
+    assert runs == len(calls) <= 4
+    assert abs(total - target_thd) <= 0.5
+    assert coefficients[2] == pytest.approx(truth[2], rel=0.01)
+    assert coefficients[3] == pytest.approx(truth[3], rel=0.2)
+
+
+def test_fit_output_stage_fails_when_the_model_misses():
+    target = linear_model({2: 1.5e-3, 3: 1.75e-3})
+    target_thd = 10 * math.log10(sum(abs(value) ** 2 for value in target.values()))
+    simulate, calls = bent_model(extra_db=3.0)
+    with pytest.raises(ValueError, match="apart"):
+        model_params.fit_output_stage(simulate, target_thd, target, {2: 1e-3, 3: 1e-3})
+    assert len(calls) == 4
+
+
+def test_lumped_target_moves_the_rest_into_the_third():
+    ratios = {2: 3e-5 * np.exp(-0.3j), 3: 6e-5 * np.exp(-1.7j)}
+    fifth = 2e-5
+    total = 10 * math.log10(abs(ratios[2]) ** 2 + abs(ratios[3]) ** 2 + fifth ** 2)
+    lumped = model_params.lumped_target(total, ratios)
+    assert lumped[2] == ratios[2]
+    assert abs(lumped[3]) == pytest.approx(math.hypot(6e-5, fifth), rel=1e-9)
+    assert np.angle(lumped[3]) == pytest.approx(-1.7)
+
+
+def test_lumped_target_refuses_a_thd_below_its_harmonics():
+    ratios = {2: 3e-5 + 0j, 3: 6e-5 + 0j}
+    with pytest.raises(ValueError, match="below"):
+        model_params.lumped_target(20 * math.log10(6e-5), ratios)
