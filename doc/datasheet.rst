@@ -93,7 +93,7 @@ Drive pd from a register that resets to 1. The macro then stays powered down, wi
 
 After pd is released, and after every gain change, wait the settling time of the new gain from the table below before you start a conversion. Each figure is the longest over the three corners and, for a gain change, over the changes from every other gain. During a gain change no tap conducts for 12 to 18 ns, so the inverting input floats and the output dips by some tens of mV before it settles. The gain-change times include this dip.
 
-.. list-table:: Settling to 1 mV at the output, from the pin edge (records/settling.txt)
+.. list-table:: Settling to 1 mV, from the pin edge, longest of the three corners (extracted layout, ``make settling-record``)
    :header-rows: 1
 
    * - Gain
@@ -101,25 +101,27 @@ After pd is released, and after every gain change, wait the settling time of the
      - Wake-up
      - Gain change
    * - 1
-     - SETTLE_G1_LEVEL
-     - SETTLE_G1_WAKE
-     - SETTLE_G1_CHANGE
+     - vcm + 0.5 V
+     - 0.511 us (slow)
+     - 0.299 us (slow)
    * - 2
      - vcm + 0.9 V
-     - SETTLE_G2_WAKE
-     - SETTLE_G2_CHANGE
+     - 0.533 us (slow)
+     - 0.289 us (slow)
    * - 4
      - vcm + 0.9 V
-     - SETTLE_G4_WAKE
-     - SETTLE_G4_CHANGE
+     - 0.563 us (fast)
+     - 0.423 us (fast)
    * - 8
      - vcm + 0.9 V
-     - SETTLE_G8_WAKE
-     - SETTLE_G8_CHANGE
+     - 0.787 us (slow)
+     - 0.775 us (tt)
    * - 16
      - vcm + 0.9 V
-     - SETTLE_G16_WAKE
-     - SETTLE_G16_CHANGE
+     - 1.231 us (slow)
+     - 1.479 us (fast)
+
+These times hold for the output levels in the table, with a band of 1 mV. A firmware that waits 1.5 us after a gain change and 1.25 us after pd is released covers every gain, with little margin at gain 16, so round them up as your sampling allows. Gain 1 was driven to vcm + 0.5 V, because its usable range ends at vcm + 0.7 V at the slow corner.
 
 Keep the input within the input range of the corner. At gains 2 to 16 the output swings 2 Vpp about vcm at every corner, which needs an input of vcm plus or minus 0.5 V at gain 2 and less at the higher gains. At gain 1 the input range sets the output swing, and the output range is given below.
 
@@ -139,7 +141,123 @@ Electrical characteristics
 
 The worst figure of the three corners is given, with its limit where the specification sets one.
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - At
+     - Source
+     - Run
+   * - THD, gain 4, 10 kHz, 2 Vpp
+     - -70 dBc
+     - -100.2 dBc
+     - slow
+     - extracted layout
+     - CI, thd
+   * - THD, gain 4, 100 kHz, 2 Vpp (stretch)
+     - -60 dBc
+     - -84.4 dBc
+     - tt only
+     - extracted layout
+     - CI, thd_hf
+   * - Settling of a 1 V step to 0.1 %, gain 4, rising
+     - 1 us
+     - 0.342 us
+     - fast
+     - extracted layout
+     - CI, step
+   * - Settling of a 1 V step to 0.1 %, gain 4, falling
+     - 1 us
+     - 0.338 us
+     - fast
+     - extracted layout
+     - CI, step
+   * - Phase margin, gain 1, 5 pF
+     - 55 deg at least
+     - 64.4 deg
+     - fast
+     - extracted layout
+     - CI, loop
+   * - Phase margin of the core alone as a follower
+     - 55 deg at least
+     - 64.9 deg
+     - fast
+     - extracted layout
+     - CI, core_loop
+   * - Input noise at 100 kHz, gain 16
+     - 25 nV/rtHz
+     - 16.3 nV/rtHz
+     - fast
+     - extracted layout
+     - CI, noise
+   * - Wake-up to 0.1 %, gain 4, output 1 V above vcm
+     - 5 us
+     - 0.587 us
+     - tt
+     - extracted layout
+     - CI, wake
+   * - Power-down supply current, bench reference excluded
+     - 1 uA
+     - 0.101 uA
+     - fast
+     - extracted layout
+     - CI, pd
+   * - Active supply current
+     - 0.8 mA at tt
+     - 0.327 mA
+     - tt
+     - extracted layout
+     - CI, supply
+   * - Gain error, gains 1 to 16
+     - 0.5 %
+     - 0.151 %
+     - fast
+     - extracted layout
+     - CI, func
+   * - Gain error, 10 mismatch samples
+     - 0.5 %
+     - 0.313 %
+     - tt
+     - extracted layout
+     - CI, func
+   * - Input offset sigma, 30 mismatch samples (stretch)
+     - 1.5 mV
+     - 0.78 mV
+     - tt only
+     - extracted layout
+     - CI, offset
+   * - Open-loop gain with the ladder
+     - 80 dB at least
+     - 80.5 dB
+     - fast
+     - extracted layout
+     - CI, amp_tb
+   * - Gain-bandwidth, fitted to the gain-4 loop
+     - 8.5 MHz at least
+     - MODEL_GBW
+     - fast
+     - extracted layout
+     - CI, model
+   * - Model's gain-4 settling against the transistors'
+     - 15 %
+     - MODEL_ERR
+     - MODEL_ERR_AT
+     - model and extracted layout
+     - CI, model
+   * - Break before make at a gain change, 3.6 V avdd, 1.08 V dvdd
+     - 0 ns at least
+     - 12.0 ns
+     - slow
+     - extracted layout
+     - CI, gain_change
+   * - Highest tap select while the supplies ramp
+     - 0.2 V
+     - 0.049 V
+     - slow
+     - extracted layout
+     - CI, supply_order
 
 Phase margin
 ~~~~~~~~~~~~
@@ -158,7 +276,29 @@ CORNER_TABLE
 Gain-1 output range
 ~~~~~~~~~~~~~~~~~~~
 
-GAIN1_RANGE
+At gain 1 the output follows the input, so the input range sets the output swing. The DC range above overstates what gain 1 can use. When the output, and so the inverting input, is driven above the input pair's common-mode range (a clipped gain 16 changed to gain 1, or an overshoot at wake-up), the tail has no headroom and the first stage carries almost no current, so the output recovers slowly. The usable range is the one in which three cases each settle to 1 mV within 1 us: pd released at the level, an input step from vcm to the level, and a change into gain 1 from a clipped gain 16 at the same input. It was searched in 50 mV steps from vcm outwards (extracted layout, ``make gain1-range``, records/gain1_range.txt).
+
+.. list-table:: Gain-1 input and output range
+   :header-rows: 1
+
+   * - Corner
+     - DC range
+     - Usable range
+     - First failure above the usable range
+   * - tt
+     - 0.405 to 2.955 V
+     - 0.450 to 2.650 V
+     - 2.700 V, change from gain 16 still moving after 1.5 us
+   * - slow
+     - 0.316 to 2.494 V
+     - 0.350 to 2.200 V
+     - 2.250 V, change from gain 16 settles in 1.33 us
+   * - fast
+     - 0.523 to 3.305 V
+     - 0.550 to 3.150 V
+     - 3.200 V, change from gain 16 still moving after 1.5 us
+
+The low end of the usable range is the last 50 mV step inside the DC range, where every case settled. At gain 1 the output equals the input within 0.6 mV over the usable range. Keep the gain-1 input within it, for example 1 Vpp about vcm, which fits every corner.
 
 Curves
 ------
@@ -193,7 +333,21 @@ Control logic
 
 pga_ctrl is combinational, with no clock. Its paths from the gain and pd pins to the level shifters are constrained against a 20 ns budget from the register's clock edge, with 4 ns for the register and 10 ns for the shifters and tap drivers. The stock OpenROAD flow places and routes it, and its timing is taken with a 5 % derate at each corner alone.
 
-FLOW_TABLE
+.. list-table:: pga_ctrl checks (CI)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Self-checking Icarus bench, all 64 codes of gain and pd, RTL and synthesised netlist
+     - 0 failures in 768 checks each
+   * - Reset test, pd high and the gain pins unknown, RTL and netlist
+     - 0 unknown outputs
+   * - Routing and antenna violations after the stock flow
+     - FLOW_VIOLATIONS
+   * - Worst setup and hold slack, slow corner (1.08 V, 125 C), 5 % derate
+     - FLOW_SLOW
+   * - Worst setup and hold slack, fast corner (1.32 V, -40 C), 5 % derate
+     - FLOW_FAST
 
 Layout
 ------
@@ -205,9 +359,13 @@ Layout
 Reliability
 -----------
 
-The process specification rates the gate of the hv devices at 3.3 V. This revision does not stack devices, so above an avdd of 3.3 V every CMOS gate in the avdd domain can see the whole supply. OVERSTRESS_TEXT
+The process specification rates the gate of the hv devices at 3.3 V. This revision does not stack devices, so above an avdd of 3.3 V every CMOS gate in the avdd domain can see the whole supply. A transient of the whole macro at 3.6 V, fast, through power-down, both output rails at gain 1 and a clipped gain 16 (schematic, ``make overstress``, records/overstress.txt) found 123 of the 137 hv devices with more than 3.3 V between the gate and another terminal. The level shifters (36 devices), the tap drivers and pass gates (77), the bias block's power-down switches and cascodes (6) and the amplifier's clamps see the whole supply or more. The amplifier's output device and the input pair reach 3.50 and 3.43 V only while the output is driven into a rail. The highest value, 3.92 V, is reached for a few ns at the tap drivers' switching edges. Operation above an avdd of 3.3 V is outside the device rating, and its lifetime must be judged against the process's reliability data before the range is used.
 
 Known limitations
 -----------------
 
-LIMITATIONS
+- The gain-1 range that recovers from overload is narrower than the DC range (see Gain-1 output range).
+- During a gain change the output dips by some tens of mV for about 60 ns, because no tap conducts while the gates change over. The settling times include it.
+- The model covers neither noise, offset, supply current nor recovery from clipping.
+- The ngspice runs have no periodic noise analysis. Noise is taken by .noise on the active macro, which has no clock.
+- Above an avdd of 3.3 V the hv gates are overstressed (see Reliability).

@@ -80,3 +80,6 @@ Gain-1 overload at the slow corner
 
 Gain change stopped by a short release edge
    The settle_change deck released pd with a 5 ns edge at the bench buffer's input, and the change from gain 16 to gain 1 stopped with "timestep too small" at tt, twice. The deck releases pd with a 20 ns edge.
+
+Model THD flat with frequency
+   The first Verilog-A model gave a THD at gain 4 and 2 Vpp that stayed near -108 dBc from 1 to 50 kHz and reached only -99.3 dBc at 100 kHz at the typical corner, where the extracted transistors give -102.5 dBc at 10 kHz and -84.4 dBc at 100 kHz. Its only nonlinearity sat in the DC error voltage, fitted to a DC sweep, so its input-referred error was divided by the DC gain at every frequency. Above the dominant pole the distortion comes from the output stage, whose error is divided by a first-stage gain that falls as 1/f. At 100 kHz it is mostly second harmonic (HD2 -86.1 dBc, HD3 -89.5 dBc, tt). The model now has second- and third-order terms in the output stage after the dominant pole, which the model bench fits at each corner to the transistors' harmonics at gain 4, 100 kHz, in at most four model runs. The model's THD then matches the transistors' within 0.02 dB at 100 kHz. At 10 kHz, which the fit does not use, it gives -102.3, -100.7 and -101.1 dBc against -102.5, -100.2 and -101.7 dBc (tt, slow, fast).
