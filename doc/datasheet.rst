@@ -315,14 +315,14 @@ Curves
 
    THD against frequency at every gain and corner from the model (``make thd-sweep``, records/thd_model.txt). Gains 2 to 16 swing 2 Vpp at the output. Gain 1 swings 1 Vpp, because the input range at the slow corner ends near 2.05 V.
 
-The model's THD at gain 4 and 10 kHz is 6 to 7 dB lower than the extracted transistors', because its only distortion below its bandwidth is the static cubic term of the open loop.
+The model's output-stage terms are fitted at each corner to the transistors' harmonics at gain 4 and 100 kHz, so its figure there equals theirs. The figures at 10 kHz are a check that the fit does not use.
 
 MODEL_THD_TABLE
 
 Behavioural model
 -----------------
 
-model/apatite_gain.va is a continuous-time Verilog-A model (module apatite_gain_va) for OpenVAF, with the macro's pins in the order of its SPICE subcircuit. It covers finite gain and gain-bandwidth with the dominant and the second pole, slew as a tanh limit on the current into the compensation node, output swing as a smooth clamp below avdd and above avss, the five gains as pga_ctrl decodes the pins, a wake-up state driven by pd, and a third-order term of the open loop. It models no noise, offset, supply current or recovery from clipping. ``make model`` compiles it to build/model/apatite_gain.osdi. In ngspice, load the OSDI file with ``pre_osdi``, name the instance with N and give it a ``.model`` card of the module's name.
+model/apatite_gain.va is a continuous-time Verilog-A model (module apatite_gain_va) for OpenVAF, with the macro's pins in the order of its SPICE subcircuit. It covers finite gain and gain-bandwidth with the dominant and the second pole, slew as a tanh limit on the current into the compensation node, output swing as a smooth clamp below avdd and above avss, the five gains as pga_ctrl decodes the pins, a wake-up state driven by pd, a third-order term of the open loop's DC transfer, and second- and third-order terms of the output stage after the dominant pole, which set the distortion above a few kHz. It models no noise, offset, supply current or recovery from clipping. ``make model`` compiles it to build/model/apatite_gain.osdi. In ngspice, load the OSDI file with ``pre_osdi``, name the instance with N and give it a ``.model`` card of the module's name.
 
 The model bench (CI, ``model``) extracts the parameters from the transistors at each corner, runs the gain-4 step of the macro and of the model, and compares their settling times. The specification's limit on the difference is 15 %.
 

@@ -98,10 +98,10 @@ The datasheet, doc/datasheet.rst, gives every figure with its source and run. It
 
 | target | result | run time |
 |---|---|---|
-| `make thd-sweep` | THD of the model at every gain, 1 to 200 kHz, at the three corners, records/thd_model.txt and doc/thd_model.png | 6 min |
-| `make settling-record` | wake-up and gain-change settling at every gain and corner, records/settling.txt | 16 min |
-| `make gain1-range` | the gain-1 output range that recovers from overload, records/gain1_range.txt | GAIN1_TIME |
-| `make datasheet-plots` | loop gain and the gain-4 step at the fast corner, doc/loop_gain.png and doc/step_g4.png | 45 s |
+| `make thd-sweep` | THD of the model at every gain, 1 to 200 kHz, at the three corners, records/thd_model.txt and doc/thd_model.png | 11 min |
+| `make settling-record` | wake-up and gain-change settling at every gain and corner, records/settling.txt | 9 min |
+| `make gain1-range` | the gain-1 output range that recovers from overload, records/gain1_range.txt | 16 min |
+| `make datasheet-plots` | loop gain and the gain-4 step at the fast corner, doc/loop_gain.png and doc/step_g4.png, the model's step beside the transistors' | 2 min |
 | `make overstress` | gate voltages of every hv device at 3.6 V, fast, records/overstress.txt | 20 s |
 | `make datasheet-tables` | the datasheet's tables from the last `signoff run` | 1 s |
 
@@ -140,7 +140,7 @@ Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.
 | ctrl | Icarus bench of pga_ctrl against a reference decode over all 64 codes, on the RTL and the synthesised netlist | 1 s |
 | ctrl_reset | Icarus test with pd high and the gain pins unknown, counting unknown outputs, on the RTL and the netlist | 1 s |
 | flow | the stock OpenROAD flow on pga_ctrl, then route, antenna and slack checks at slow and fast with a 5 % derate, scripts/flow.py | 55 s on 2 cores |
-| model | the model's parameters from pga_amp with pga_bias and the ladder, then the gain-4 step of the macro and of the model, scripts/model_bench.py | 45 to 50 s |
+| model | the model's parameters from pga_amp with pga_bias and the ladder and from the macro's THD at gain 4, 100 kHz, then the gain-4 step of the macro and of the model, scripts/model_bench.py | 100 s |
 | range | two DC sweeps at gain 1 from vcm to each rail, the input range and the gain-1 output range | 16 s |
 
 Every bench run fails when ngspice has fallen back to a transient operating point, which it does when gmin and source stepping both fail, because such a run can start from a wrong state. The check is scripts/op_check.py, or the bench's own post script.
