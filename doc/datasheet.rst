@@ -84,7 +84,7 @@ Every figure below was taken under these conditions.
    * - Load on out
      - 5 pF
 
-The corners are the specification's: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors at their high corner) and fast (ff, 3.6 V, 105 C, resistors and capacitors at their low corner), with dvdd at 1.2 V. Note that the figures bound by the loop's bandwidth (settling, phase margin) are worst at the fast corner, because the transconductance of the weakly inverted input pair falls as temperature rises.
+The corners are the specification's: typical (tt, 3.3 V, 27 C, dvdd 1.2 V), slow (ss, 3.0 V, -40 C, dvdd 1.08 V, resistors and capacitors at their high corner) and fast (ff, 3.6 V, 105 C, dvdd 1.32 V, resistors and capacitors at their low corner). Note that the figures bound by the loop's bandwidth (settling, phase margin) are worst at the fast corner, because the transconductance of the weakly inverted input pair falls as temperature rises.
 
 Using the macro
 ---------------
@@ -139,7 +139,7 @@ CI is the run of ``make test`` on a clean clone, which runs ``signoff run`` on s
 Electrical characteristics
 --------------------------
 
-The worst figure of the three corners is given, with its limit where the specification sets one.
+The worst figure of the three corners is given, with its limit where the specification or a row of the project sets one.
 
 .. list-table::
    :header-rows: 1
@@ -156,12 +156,18 @@ The worst figure of the three corners is given, with its limit where the specifi
      - slow
      - extracted layout
      - CI, thd
-   * - THD, gain 4, 100 kHz, 2 Vpp (stretch)
+   * - THD, gain 4, 100 kHz, 2 Vpp (stretch, at tt)
      - -60 dBc
      - -84.4 dBc
-     - tt only
+     - tt
      - extracted layout
      - CI, thd_hf
+   * - THD, gain 4, 100 kHz, 2 Vpp, every corner
+     -
+     - -82.8 dBc
+     - fast
+     - extracted layout
+     - CI, model
    * - Settling of a 1 V step to 0.1 %, gain 4, rising
      - 1 us
      - 0.342 us
@@ -185,7 +191,7 @@ The worst figure of the three corners is given, with its limit where the specifi
      - 64.9 deg
      - fast
      - extracted layout
-     - CI, core_loop
+     - CI, core_loop (signoff/pga_amp.toml)
    * - Input noise at 100 kHz, gain 16
      - 25 nV/rtHz
      - 16.3 nV/rtHz
@@ -205,9 +211,9 @@ The worst figure of the three corners is given, with its limit where the specifi
      - extracted layout
      - CI, pd
    * - Active supply current
-     - 0.8 mA at tt
-     - 0.327 mA
-     - tt
+     - 0.8 mA
+     - 0.329 mA
+     - fast
      - extracted layout
      - CI, supply
    * - Gain error, gains 1 to 16
@@ -225,7 +231,7 @@ The worst figure of the three corners is given, with its limit where the specifi
    * - Input offset sigma, 30 mismatch samples (stretch)
      - 1.5 mV
      - 0.78 mV
-     - tt only
+     - tt
      - extracted layout
      - CI, offset
    * - Open-loop gain with the ladder
@@ -236,14 +242,14 @@ The worst figure of the three corners is given, with its limit where the specifi
      - CI, amp_tb
    * - Gain-bandwidth, fitted to the gain-4 loop
      - 8.5 MHz at least
-     - MODEL_GBW
+     - 11.3 MHz
      - fast
      - extracted layout
      - CI, model
    * - Model's gain-4 settling against the transistors'
      - 15 %
-     - MODEL_ERR
-     - MODEL_ERR_AT
+     - 1.6 %
+     - slow
      - model and extracted layout
      - CI, model
    * - Break before make at a gain change, 3.6 V avdd, 1.08 V dvdd
@@ -264,19 +270,128 @@ Phase margin
 
 Phase margin is taken with a Tian probe at the amplifier's inverting input, with the 5 pF load, from the extracted layout in CI.
 
-MARGIN_TABLE
+.. list-table:: Phase margin with 5 pF (deg)
+   :header-rows: 1
+
+   * - Gain
+     - tt
+     - slow
+     - fast
+   * - 1
+     - 68.3
+     - 71.7
+     - 64.4
+   * - 2
+     - 66.9
+     - 66.6
+     - 66.7
+   * - 4
+     - 78.7
+     - 78.6
+     - 78.6
+   * - 8
+     - 85.0
+     - 85.0
+     - 84.8
+   * - 16
+     - 87.7
+     - 87.8
+     - 87.6
 
 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~
 
-From the extracted layout in CI. The input range is the widest interval around vcm in which out - inp stays within 1 mV of its value at vcm, in two slow DC sweeps at gain 1. It is the DC range, and the gain-1 output range that recovers from overload is narrower at the slow corner (see below).
+From the extracted layout in CI. The input range is the widest interval around vcm in which out - inp stays within 1 mV of its value at vcm, in two slow DC sweeps at gain 1. It is the DC range. The gain-1 range that recovers from overload is narrower at every corner, most at the slow corner (see below).
 
-CORNER_TABLE
+.. list-table:: Figures at each corner
+   :header-rows: 1
+   :widths: 40 10 10 10 10
+
+   * - Figure
+     - Unit
+     - tt
+     - slow
+     - fast
+   * - Input range, low
+     - V
+     - 0.405
+     - 0.316
+     - 0.523
+   * - Input range, high
+     - V
+     - 2.955
+     - 2.494
+     - 3.305
+   * - Output range at gain 1, low
+     - V
+     - 0.406
+     - 0.317
+     - 0.524
+   * - Output range at gain 1, high
+     - V
+     - 2.956
+     - 2.495
+     - 3.306
+   * - Input range above vcm + 0.5 V
+     - V
+     - 0.805
+     - 0.494
+     - 1.005
+   * - Gain error, gains 1 to 16
+     - %
+     - 0.115
+     - 0.093
+     - 0.151
+   * - Active supply current
+     - mA
+     - 0.327
+     - 0.324
+     - 0.329
+   * - Power-down supply current
+     - uA
+     - 0.003
+     - 0.002
+     - 0.101
+   * - Input noise, 100 kHz, gain 16
+     - nV/rtHz
+     - 13.7
+     - 11.5
+     - 16.3
+   * - Input offset sigma, 30 samples
+     - mV
+     - 0.78
+     - not run
+     - not run
+   * - THD, gain 4, 10 kHz, 2 Vpp
+     - dBc
+     - -102.5
+     - -100.2
+     - -101.7
+   * - THD, gain 4, 100 kHz, 2 Vpp
+     - dBc
+     - -84.4
+     - not run
+     - not run
+   * - Settling of a 1 V step, gain 4, rising
+     - us
+     - 0.328
+     - 0.317
+     - 0.342
+   * - Settling of a 1 V step, gain 4, falling
+     - us
+     - 0.324
+     - 0.311
+     - 0.338
+   * - Wake-up, gain 4
+     - us
+     - 0.587
+     - 0.587
+     - 0.507
 
 Gain-1 output range
 ~~~~~~~~~~~~~~~~~~~
 
-At gain 1 the output follows the input, so the input range sets the output swing. The DC range above overstates what gain 1 can use. When the output, and so the inverting input, is driven above the input pair's common-mode range (a clipped gain 16 changed to gain 1, or an overshoot at wake-up), the tail has no headroom and the first stage carries almost no current, so the output recovers slowly. The usable range is the one in which three cases each settle to 1 mV within 1 us: pd released at the level, an input step from vcm to the level, and a change into gain 1 from a clipped gain 16 at the same input. It was searched in 50 mV steps from vcm outwards (extracted layout, ``make gain1-range``, records/gain1_range.txt).
+At gain 1 the output follows the input, so the input range sets the output swing. The DC range above overstates what gain 1 can use. When the output, and so the inverting input, is driven above the input pair's common-mode range (a clipped gain 16 changed to gain 1, or an overshoot at wake-up), the output recovers slowly. The runs fit a tail left without headroom, so that the first stage carries almost no current, but the tail current was not probed. The usable range is the one in which three cases each settle to 1 mV within 1 us: pd released at the level, an input step from vcm to the level, and a change into gain 1 from a clipped gain 16 at the same input. It was searched in 50 mV steps from vcm outwards (extracted layout, ``make gain1-range``, records/gain1_range.txt).
 
 .. list-table:: Gain-1 input and output range
    :header-rows: 1
@@ -313,11 +428,35 @@ Curves
 
 .. figure:: thd_model.png
 
-   THD against frequency at every gain and corner from the model (``make thd-sweep``, records/thd_model.txt). Gains 2 to 16 swing 2 Vpp at the output. Gain 1 swings 1 Vpp, because the input range at the slow corner ends near 2.05 V.
+   THD against frequency at every gain and corner from the model (``make thd-sweep``, records/thd_model.txt). Gains 2 to 16 swing 2 Vpp at the output. Gain 1 swings 1 Vpp, because its usable range at the slow corner ends at 2.2 V.
 
 The model's output-stage terms are fitted at each corner to the transistors' harmonics at gain 4 and 100 kHz, so its figure there equals theirs. The figures at 10 kHz are a check that the fit does not use.
 
-MODEL_THD_TABLE
+.. list-table:: THD at gain 4, 2 Vpp, model and extracted transistors (dBc)
+   :header-rows: 1
+
+   * - Corner
+     - 10 kHz, model
+     - 10 kHz, transistors
+     - 100 kHz, model (fitted)
+     - 100 kHz, transistors
+   * - tt
+     - -102.3
+     - -102.5
+     - -84.4
+     - -84.4
+   * - slow
+     - -100.7
+     - -100.2
+     - -82.9
+     - -82.9
+   * - fast
+     - -101.1
+     - -101.7
+     - -82.8
+     - -82.8
+
+The transistors' figures at 10 kHz are CI's thd bench and those at 100 kHz the model bench's run of the thd_hf deck, both on the extracted layout. At gain 16 the model gives -90.3 dBc at 10 kHz and -72.8 dBc at 100 kHz at tt, and -67.1 dBc at 200 kHz at fast, the worst figure of its sweep.
 
 Behavioural model
 -----------------
@@ -326,7 +465,57 @@ model/apatite_gain.va is a continuous-time Verilog-A model (module apatite_gain_
 
 The model bench (CI, ``model``) extracts the parameters from the transistors at each corner, runs the gain-4 step of the macro and of the model, and compares their settling times. The specification's limit on the difference is 15 %.
 
-MODEL_TABLE
+.. list-table:: Model parameters extracted in CI (``model`` bench)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - DC gain a0 (fit to the gain-4 DC sweep)
+     - 83.2 dB
+     - 85.1 dB
+     - 80.7 dB
+   * - Gain-bandwidth gbw (fit to the gain-4 loop)
+     - 12.16 MHz
+     - 13.00 MHz
+     - 11.32 MHz
+   * - Second pole p2, feedback network's pole at gain 4 included
+     - 17.8 MHz
+     - 19.5 MHz
+     - 15.9 MHz
+   * - Slew rate, rising and falling
+     - 10.0, 10.8 V/us
+     - 9.3, 10.2 V/us
+     - 10.9, 11.0 V/us
+   * - Output swing limit from avss and from avdd
+     - 31, 39 mV
+     - 24, 29 mV
+     - 42, 52 mV
+   * - Wake-up time constant
+     - 0.302 us
+     - 0.319 us
+     - 0.279 us
+   * - DC cubic a3
+     - 0.054 /V2
+     - 0.078 /V2
+     - 0.045 /V2
+   * - Output stage a2_out and a3_out
+     - 1.49e-3 /V, 1.81e-3 /V2
+     - 1.01e-3 /V, 3.22e-3 /V2
+     - 1.82e-3 /V, 1.60e-3 /V2
+   * - Gain-4 step settling, transistors, rising and falling
+     - 0.3275, 0.3235 us
+     - 0.3165, 0.3115 us
+     - 0.3415, 0.3375 us
+   * - Gain-4 step settling, model, rising and falling
+     - 0.3325, 0.3275 us
+     - 0.3215, 0.3155 us
+     - 0.3445, 0.3425 us
+   * - Difference, worse edge
+     - 1.5 %
+     - 1.6 %
+     - 1.5 %
 
 Control logic
 -------------
@@ -343,11 +532,11 @@ pga_ctrl is combinational, with no clock. Its paths from the gain and pd pins to
    * - Reset test, pd high and the gain pins unknown, RTL and netlist
      - 0 unknown outputs
    * - Routing and antenna violations after the stock flow
-     - FLOW_VIOLATIONS
+     - 0
    * - Worst setup and hold slack, slow corner (1.08 V, 125 C), 5 % derate
-     - FLOW_SLOW
+     - 5.13 ns setup, 0.595 ns hold
    * - Worst setup and hold slack, fast corner (1.32 V, -40 C), 5 % derate
-     - FLOW_FAST
+     - 5.64 ns setup, 0.363 ns hold
 
 Layout
 ------

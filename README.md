@@ -31,7 +31,9 @@ The amplifier and its compensation (pga_amp) are drawn from the kit's PCells by 
 
 ## Results
 
-Every figure below is from the CI run of `make test` on a clean clone of this revision, which ran `signoff run` on signoff/apatite_gain.toml and signoff/pga_amp.toml at the typical, slow and fast corners of the locked limits. The worst corner is named. pga_amp is its extraction in every row of the whole macro, and the blocks that are not drawn (bias, ladder, taps, shifters and the control logic's cells) are their schematics with estimated wire loads. Rows on one block alone say which netlist they judge. signoff/pga_amp.toml ends in SIGNOFF PASS. signoff/apatite_gain.toml ends in SIGNOFF OPEN, because the parts in signoff/pending are not built yet.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source and the run that made it, with the phase margin at every gain and corner, the input and gain-1 output ranges, the settling times that the firmware must wait, the model's parameters and the gate overstress above 3.3 V.
+
+Every figure below is from the CI run of `make test` on a clean clone of this revision, which ran `signoff run` on signoff/apatite_gain.toml and signoff/pga_amp.toml at the typical, slow and fast corners of the locked limits. Both ended in SIGNOFF PASS. The worst corner is named. pga_amp is its extraction in every row of the whole macro, and the blocks that are not drawn (bias, ladder, taps, shifters and the control logic's cells) are their schematics with estimated wire loads. Rows on one block alone say which netlist they judge.
 
 | row | limit | worst figure | at | netlist |
 |---|---|---|---|---|
@@ -45,10 +47,19 @@ Every figure below is from the CI run of `make test` on a clean clone of this re
 | wake-up, gain 4 (wake_g4) | 5 us | 0.587 us | tt | extracted core |
 | power-down current (ipd) | 1 uA | 0.101 uA | fast | extracted core |
 | active current (iactive) | 0.8 mA | 0.327 mA | tt | extracted core |
+| active current at every corner (iactive_all_corners) | 0.8 mA | 0.329 mA | fast | extracted core |
 | gain error, gains 1 to 16 (function) | 0.5 % | 0.151 % | fast | extracted core |
 | gain error, 10 mismatch samples (function_mismatch) | 0.5 % | 0.313 % | tt | extracted core |
 | input offset sigma, 30 samples (offset_sigma, stretch) | 1.5 mV | 0.78 mV | tt | extracted core |
 | THD, gain 4, 100 kHz (thd_g4_100k, stretch) | -60 dBc | -84.4 dBc | tt | extracted core |
+| model's gain-4 settling against the transistors' (model_agreement) | 15 % | 1.6 % | slow | model and extracted core |
+| gain-bandwidth fitted to the gain-4 loop (model_gbw) | 8.5 MHz at least | 11.3 MHz | fast | extracted core |
+| control logic's Icarus bench, RTL and netlist (ctrl_bench) | 0 | 0 failures | | RTL and synthesised netlist |
+| unknown outputs after reset (ctrl_reset) | 0 | 0 | | RTL and synthesised netlist |
+| routing and antenna violations of pga_ctrl (flow_violations) | 0 | 0 | | routed pga_ctrl |
+| setup and hold slack, slow, 5 % derate (flow_setup_slow, flow_hold_slow) | 0 ns at least | 5.13 ns, 0.595 ns | | routed pga_ctrl |
+| setup and hold slack, fast, 5 % derate (flow_setup_fast, flow_hold_fast) | 0 ns at least | 5.64 ns, 0.363 ns | | routed pga_ctrl |
+| input range above vcm + 0.5 V at gain 1 (input_range_2vpp) | 0 V at least | 0.494 V | slow | extracted core |
 | mirror inversion coefficient (mirror_inversion) | 10 at least | 12.7 | fast | extracted core |
 | output pole over the unity-gain frequency (output_pole) | 3 at least | 3.77 | fast | extracted core |
 | mirror pole over the unity-gain frequency (mirror_pole) | 5 at least | 8.34 | fast | extracted core |
@@ -60,6 +71,8 @@ Every figure below is from the CI run of `make test` on a clean clone of this re
 | tap gate on-resistance, 0.5 to 2.5 V (tap_ron) | 500 ohm | 361 ohm | slow | schematic (pga_tap alone) |
 | worst LU.b distance to a substrate tie (lub_max) | 20 um | 7.0 um | | drawn pga_amp |
 | wide-line spacing violations (wide_space) | 0 | 0 | | drawn pga_amp |
+
+The four planted faults are each caught in the same run: a tap driver's pmos on the select (gain_bbm), a missing via on the mirror's gate (LVS of pga_amp), the highest gain bit winning in pga_ctrl (ctrl_bench) and a miscounted tail mirror in pga_bias (model_gbw).
 
 pga_amp also passes the kit's DRC and LVS in signoff/pga_amp.toml, whose core_loop bench takes pga_bias as a plain SPICE include because the bias block is not drawn. The measured pole positions at each corner are in doc/poles.rst. The output spectrum below is from the thd bench at the typical corner with pga_amp extracted (`signoff sim signoff/apatite_gain.toml thd --corner tt`, -102.5 dBc).
 
@@ -145,4 +158,4 @@ Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.
 
 Every bench run fails when ngspice has fallen back to a transient operating point, which it does when gmin and source stepping both fail, because such a run can start from a wrong state. The check is scripts/op_check.py, or the bench's own post script.
 
-The whole CI run, installs and both configurations included, took about 4.5 minutes on 8 cores.
+The whole CI run, installs and both configurations included, took about 10 minutes on 8 cores.
