@@ -196,8 +196,8 @@ def crossings(time, value, level):
     return found
 
 
-def step_settling(time, source, out, band, plateau=0.01):
-    """Settling time of the output after each edge of the source.
+def step_windows(time, source, plateau=0.01):
+    """[(edge time, direction, window end)] for each edge of the source.
 
     Each window ends where the source leaves its plateau for the next edge, not
     at the next edge's midpoint, because an output that follows the input at
@@ -205,13 +205,12 @@ def step_settling(time, source, out, band, plateau=0.01):
     """
     time = np.asarray(time, dtype=float)
     source = np.asarray(source, dtype=float)
-    out = np.asarray(out, dtype=float)
     middle = (source.max() + source.min()) / 2
     edges = crossings(time, source, middle)
     if len(edges) < 2:
         raise ValueError(f"record has {len(edges)} input edges, a step bench needs a rise and a fall")
     tolerance = plateau * (source.max() - source.min())
-    results = {}
+    windows = []
     for k, (edge, direction) in enumerate(edges):
         if k + 1 < len(edges):
             following = edges[k + 1][0]
@@ -221,6 +220,16 @@ def step_settling(time, source, out, band, plateau=0.01):
             end = time[still[-1]]
         else:
             end = time[-1] + 1
+        windows.append((edge, direction, end))
+    return windows
+
+
+def step_settling(time, source, out, band, plateau=0.01):
+    """Settling time of the output after each edge of the source, {'rise': s, 'fall': s}."""
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    results = {}
+    for edge, direction, end in step_windows(time, source, plateau):
         seconds, _ = settle_time(time, out, edge, end, band)
         name = "rise" if direction > 0 else "fall"
         if name in results:

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from measure import crossings, settle_time  # noqa: E402
+from measure import settle_time, step_windows  # noqa: E402
 from record import read_table  # noqa: E402
 
 GAIN = 4
@@ -51,13 +51,11 @@ def read_model(path):
 
 def step_edges(time, source, out, band):
     """[(name, edge time, settling seconds, final value)] for each edge of the source."""
-    middle = (source.max() + source.min()) / 2
-    edges = crossings(time, source, middle)
-    if len(edges) != 2 or edges[0][1] == edges[1][1]:
-        raise ValueError(f"record has {len(edges)} input edges, the step bench gives a rise and a fall")
+    windows = step_windows(time, source)
+    if len(windows) != 2 or windows[0][1] == windows[1][1]:
+        raise ValueError(f"record has {len(windows)} input edges, the step bench gives a rise and a fall")
     found = []
-    for k, (edge, direction) in enumerate(edges):
-        end = edges[k + 1][0] if k + 1 < len(edges) else time[-1] + 1
+    for edge, direction, end in windows:
         seconds, final = settle_time(time, out, edge, end, band)
         found.append(("rise" if direction > 0 else "fall", edge, seconds, final))
     return found
