@@ -126,7 +126,7 @@ def main(argv=None):
              f"--corners {' '.join(arguments.corners)} --runs {arguments.runs} --record {arguments.record}",
              "# THD in dBc of the Verilog-A model, harmonics 2 to 9, coherent FFT of 4 periods at 1024 samples a period",
              f"# output {2 * OUTPUT_AMPLITUDE:g} Vpp at gains 2 to 16, {2 * GAIN1_AMPLITUDE:g} Vpp at gain 1, "
-             "because the input range at 3.0 V, slow ends near 2.05 V",
+             "because the usable gain-1 range at 3.0 V, slow ends at 2.2 V (make gain1-range)",
              "# model distortion: the DC cubic a3 of the open loop, fitted to a DC sweep at gain 4, and the output stage's "
              "a2_out and a3_out after the dominant pole,",
              "# fitted by the model bench to the transistors' HD2 and the rest of their THD at gain 4, 100 kHz, 2 Vpp (thd_hf deck), "
