@@ -1,25 +1,8 @@
 # pga_amp layout
 
-import os
 import sys
-from pathlib import Path
 
-KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "MIM": (36, 0), "PolyRes": (128, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25)}
-VIAS = {1: ("Via1", "Metal1", "Metal2"), 2: ("Via2", "Metal2", "Metal3"),
-        3: ("Via3", "Metal3", "Metal4"), 4: ("Via4", "Metal4", "Metal5")}
+from kit import Drawing
 
 # Floorplan in um, Activ bottoms unless named otherwise
 NMOS_Y = 2.0
@@ -39,131 +22,10 @@ TOP_Y = SOURCE_WELL_Y + 1.2
 TIE_INSET = 1.3
 TIE_GAP = 0.6
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("pga_amp")
-if db.Library.library_by_name("SG13_dev") is None:
-    sys.exit("pga_amp: the kit's PCell library SG13_dev is not registered")
-
-
-def say(message):
-    print(f"pga_amp: {message}", flush=True)
-
-
-def rect(layer, x1, y1, x2, y2):
-    index = layout.layer(*LAYERS[layer])
-    top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def hline(layer, x1, x2, y, width=0.3):
-    rect(layer, x1, y - width / 2, x2, y + width / 2)
-
-
-def vline(layer, x, y1, y2, width=0.3):
-    rect(layer, x - width / 2, y1, x + width / 2, y2)
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-def via(level, x, y):
-    cut, low, high = VIAS[level]
-    rect(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(low, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    rect(high, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def stack(x, y, low, high):
-    for level in range(low, high):
-        via(level, x, y)
-
-    # Widen the inner pads, which alone are under the least metal area
-    for level in range(low + 1, high):
-        rect(VIAS[level][1], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-
-
-def well(x1, y1, x2, y2):
-    rect("NWell", x1, y1, x2, y2)
-    rect("ThickGateOx", x1, y1, x2, y2)
-
-
-def tie(pcell, x1, y, x2):
-    """A tie strip 1 um high from x1 to x2. Returns the y of its Metal1."""
-    Device(pcell, x1, y, w=f"{x2 - x1:.3f}u", l="1u")
-    return y + 0.5
-
-
-class Device:
-    """A PCell placed with the lower left corner of its Activ, or of another anchor layer, at (x, y)."""
-
-    def __init__(self, pcell, x, y, anchor="Activ", **parameters):
-        cell = layout.create_cell(pcell, "SG13_dev", parameters)
-        if cell is None:
-            sys.exit(f"pga_amp: SG13_dev has no PCell {pcell}")
-        extent = self._region(cell, anchor).bbox().to_dtype(layout.dbu)
-        self.shift = db.DVector(x - extent.left, y - extent.bottom)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(self.shift)))
-        box = extent.moved(self.shift)
-        self.x1, self.y1, self.x2, self.y2 = box.left, box.bottom, box.right, box.top
-        self.strips = self._columns(cell, "Metal1")
-        self.gates = self._columns(cell, "GatPoly")
-
-    @staticmethod
-    def _region(cell, layer):
-        return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
-
-    def _columns(self, cell, layer):
-        """Source and drain strips, or gate fingers, as (x1, x2), left to right."""
-        boxes = [polygon.bbox().to_dtype(layout.dbu).moved(self.shift) for polygon in self._region(cell, layer).each()]
-        return sorted((box.left, box.right) for box in boxes if box.height() >= self.y2 - self.y1)
-
-    def strip(self, index):
-        left, right = self.strips[index]
-        return (left + right) / 2
-
-    def even(self):
-        return list(range(0, len(self.strips), 2))
-
-    def odd(self):
-        return list(range(1, len(self.strips), 2))
-
-    def gate_y(self, side):
-        return self.y1 - 0.35 if side == "below" else self.y2 + 0.35
-
-    def gate_strap(self, side):
-        """Poly strap over the gate ends with a contact on each finger, under a Metal1 bar. Returns its y."""
-        y = self.gate_y(side)
-        x1, x2 = self.gates[0][0], self.gates[-1][1]
-        rect("GatPoly", x1, y - 0.2, x2, y + 0.2)
-        for left, right in self.gates:
-            x = (left + right) / 2
-            rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        hline("Metal1", x1, x2, y, 0.29)
-        return y
-
-    def extend(self, indices, y):
-        """Carry the Metal1 of the given strips from the Activ edge to y."""
-        edge = self.y1 if y < self.y1 else self.y2
-        for index in indices:
-            x = self.strip(index)
-            rect("Metal1", x - 0.08, edge, x + 0.08, y)
-
-    def drain_bar(self, indices, y):
-        """Join the given strips at y by Via1 and a Metal2 bar. Returns the bar's ends."""
-        xs = [self.strip(index) for index in indices]
-        for x in xs:
-            via(1, x, y)
-        hline("Metal2", xs[0] - 0.145, xs[-1] + 0.145, y)
-        return xs[0] - 0.145, xs[-1] + 0.145
-
-
-def shared_gate(first, last, side):
-    """Join the gate straps of a row of devices in poly and Metal1."""
-    y = first.gate_y(side)
-    rect("GatPoly", first.gates[0][0], y - 0.2, last.gates[-1][1], y + 0.2)
-    hline("Metal1", first.gates[0][0], last.gates[-1][1], y, 0.29)
-    return y
+drawing = Drawing("pga_amp")
+say, rect, hline, vline, label = drawing.say, drawing.rect, drawing.hline, drawing.vline, drawing.label
+via, stack, well, tie, shared_gate = drawing.via, drawing.stack, drawing.well, drawing.tie, drawing.shared_gate
+Device = drawing.device
 
 
 # Place the substrate tie and the nmos thick oxide
@@ -333,8 +195,4 @@ hline("Metal2", OUT_X - 0.145, drain_start, TOP_Y + 7.5)
 via(2, OUT_X, TOP_Y + 7.5)
 
 # Write the cell
-target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pga_amp.gds")
-target.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(target))
-box = top.dbbox()
-say(f"wrote {target}, {box.width():.1f} x {box.height():.1f} um")
+drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pga_amp.gds")

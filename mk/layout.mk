@@ -1,14 +1,15 @@
-# Drawn amplifier core and its picture
+# Drawn blocks and their pictures
 
-LAYOUT_GDS := build/layout/pga_amp.gds
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/pga_*.py)))
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .PHONY: layout layout-png
 layout: $(LAYOUT_GDS)
 
-# Draw the core from the kit's PCells
-$(LAYOUT_GDS): layout/pga_amp.py
-	$(PYTHON) layout/pga_amp.py $@
+# Draw each block from the kit's PCells
+build/layout/%.gds: layout/%.py layout/kit.py
+	$(PYTHON) layout/$*.py $@
 
 # Picture for the documents, written from the GDS
-layout-png: $(LAYOUT_GDS) layout/plot_layout.py
-	$(PYTHON) layout/plot_layout.py $(LAYOUT_GDS) doc/layout.png --width 900
+layout-png: build/layout/pga_amp.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py build/layout/pga_amp.gds doc/layout.png --width 900
