@@ -416,6 +416,10 @@ def size(targets, tables, passives):
                                  ("xn2", tree_ratio, isource), ("xn2c", tree_ratio, isource)):
         result.devices[name] = Device("pga_bias", name, NMOS, bias_l, count * scale, finger, current)
 
+    # Dummies at the ends of the tree row, one unit each
+    for name in ("xnd0", "xnd1"):
+        result.devices[name] = Device("pga_bias", name, NMOS, bias_l, count, finger)
+
     # Clamps keep their fixed sizes
     for cell, name, kind, side in (("pga_amp", "xm8", NMOS, "nmos"), ("pga_amp", "xm9", NMOS, "nmos"),
                                    ("pga_bias", "xn8", NMOS, "nmos"), ("pga_bias", "xn9", NMOS, "nmos"),

@@ -21,8 +21,7 @@ xn9 nb en_b avss avss sg13_hv_nmos w=1u l=0.45u
 xp8 vbp en avdd avdd sg13_hv_pmos w=2u l=0.4u
 xp9 vbpo en avdd avdd sg13_hv_pmos w=2u l=0.4u
 
-* wire loads
-xw1 ibias avss cparasitic c=20f
-xw2 vbp avss cparasitic c=40f
-xw3 vbpo avss cparasitic c=40f
+* dummies at the ends of the tree row
+xnd0 avss avss avss avss sg13_hv_nmos w=5u l=4u $ left of xn2
+xnd1 avss avss avss avss sg13_hv_nmos w=5u l=4u $ right of xn2
 .ends pga_bias
