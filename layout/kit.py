@@ -56,6 +56,21 @@ class Drawing:
         self.rect(low, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
         self.rect(high, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
+    def via_array(self, level, x1, y1, x2, y2):
+        """As many vias as fit in a box that both metals cover, 0.48 um apart. Returns their count."""
+        cut = VIAS[level][0]
+        columns = int((x2 - x1 - 0.39) // 0.48) + 1
+        rows = int((y2 - y1 - 0.39) // 0.48) + 1
+        if columns < 1 or rows < 1:
+            sys.exit(f"{self.name}: no {cut} fits in {x2 - x1:.2f} by {y2 - y1:.2f} um")
+        left = (x1 + x2) / 2 - (columns - 1) * 0.24
+        bottom = (y1 + y2) / 2 - (rows - 1) * 0.24
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * 0.48, bottom + row * 0.48
+                self.rect(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        return columns * rows
+
     def stack(self, x, y, low, high):
         for level in range(low, high):
             self.via(level, x, y)
@@ -82,6 +97,12 @@ class Drawing:
         self.rect("GatPoly", first.gates[0][0], y - 0.2, last.gates[-1][1], y + 0.2)
         self.hline("Metal1", first.gates[0][0], last.gates[-1][1], y, 0.29)
         return y
+
+    def to_origin(self):
+        """Move every shape and instance so that the cell's lower left corner is at 0,0."""
+        box = self.top.bbox()
+        self.top.transform(db.Trans(-box.left, -box.bottom))
+        return box.left * self.layout.dbu, box.bottom * self.layout.dbu
 
     def write(self, target):
         target = Path(target)

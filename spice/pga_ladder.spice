@@ -27,9 +27,8 @@ xr14 c1 t8 avss rppd w=5.2u l=40u
 xr15 t8 t16 avss rppd w=5.2u l=40u
 xr16 t16 vcm avss rppd w=5.2u l=40u
 
-* sense wire loads
-xw2 t2 avss cparasitic c=15f
-xw4 t4 avss cparasitic c=15f
-xw8 t8 avss cparasitic c=15f
-xw16 t16 avss cparasitic c=15f
+* dummy at each end of the array, both ends on avss
+* They give the end units the same neighbours as the inner ones.
+xd1 avss avss avss rppd w=5.2u l=40u
+xd2 avss avss avss rppd w=5.2u l=40u
 .ends pga_ladder
