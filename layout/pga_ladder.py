@@ -78,7 +78,9 @@ for (unit, entry), (following, _) in zip(CHAIN, CHAIN[1:]):
     if abs(unit - following) == 1:
         end_metal(min(unit, following), max(unit, following), exit_end)
 
-# Lead each tap out from the middle of its junction on its own Metal2 sense wire
+# Lead each tap out from the middle of its junction on its own Metal2 sense wire.
+# t16 lies at the other end of the single units from t8 and vcm, so its wire runs
+# under the array and round its left end to keep every pin on the top edge.
 for name, (first, second) in TAPS.items():
     x = (right(first) + left(second)) / 2
     if name == "t16":
