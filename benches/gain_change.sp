@@ -37,12 +37,28 @@ set num_threads=1
 * A pass device is on when its gate is beyond its source by its threshold.
 * The model gives that overdrive (vgt) at the device's own bias and corner,
 * and the post script counts a device on from 0.1 V below its threshold.
-save v(code)
-+ @n.xdut.xmacro.xtap0.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap0.xpass_p.nsg13_hv_pmos[vgt]
-+ @n.xdut.xmacro.xtap1.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap1.xpass_p.nsg13_hv_pmos[vgt]
-+ @n.xdut.xmacro.xtap2.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap2.xpass_p.nsg13_hv_pmos[vgt]
-+ @n.xdut.xmacro.xtap3.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap3.xpass_p.nsg13_hv_pmos[vgt]
-+ @n.xdut.xmacro.xtap4.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap4.xpass_p.nsg13_hv_pmos[vgt]
+set drives = ( v(code) @n.xdut.xmacro.xtap0.xpass_n.nsg13_hv_nmos[vgt]
++ @n.xdut.xmacro.xtap0.xpass_p.nsg13_hv_pmos[vgt] @n.xdut.xmacro.xtap1.xpass_n.nsg13_hv_nmos[vgt]
++ @n.xdut.xmacro.xtap1.xpass_p.nsg13_hv_pmos[vgt] @n.xdut.xmacro.xtap2.xpass_n.nsg13_hv_nmos[vgt]
++ @n.xdut.xmacro.xtap2.xpass_p.nsg13_hv_pmos[vgt] @n.xdut.xmacro.xtap3.xpass_n.nsg13_hv_nmos[vgt]
++ @n.xdut.xmacro.xtap3.xpass_p.nsg13_hv_pmos[vgt] @n.xdut.xmacro.xtap4.xpass_n.nsg13_hv_nmos[vgt]
++ @n.xdut.xmacro.xtap4.xpass_p.nsg13_hv_pmos[vgt] )
+
+* every inner node of the taps and shifters, against the rails
+set nodes = ( v(avdd) v(xdut.xmacro.xtap0.gate_n) v(xdut.xmacro.xtap0.gate_p) v(xdut.xmacro.xtap0.busy)
++ v(xdut.xmacro.xtap0.idle1) v(xdut.xmacro.xtap0.idle2) v(xdut.xmacro.xtap0.idle3) v(xdut.xmacro.xtap0.mid)
++ v(xdut.xmacro.xtap1.gate_n) v(xdut.xmacro.xtap1.gate_p) v(xdut.xmacro.xtap1.busy) v(xdut.xmacro.xtap1.idle1)
++ v(xdut.xmacro.xtap1.idle2) v(xdut.xmacro.xtap1.idle3) v(xdut.xmacro.xtap1.mid) v(xdut.xmacro.xtap2.gate_n)
++ v(xdut.xmacro.xtap2.gate_p) v(xdut.xmacro.xtap2.busy) v(xdut.xmacro.xtap2.idle1) v(xdut.xmacro.xtap2.idle2)
++ v(xdut.xmacro.xtap2.idle3) v(xdut.xmacro.xtap2.mid) v(xdut.xmacro.xtap3.gate_n) v(xdut.xmacro.xtap3.gate_p)
++ v(xdut.xmacro.xtap3.busy) v(xdut.xmacro.xtap3.idle1) v(xdut.xmacro.xtap3.idle2) v(xdut.xmacro.xtap3.idle3)
++ v(xdut.xmacro.xtap3.mid) v(xdut.xmacro.xtap4.gate_n) v(xdut.xmacro.xtap4.gate_p) v(xdut.xmacro.xtap4.busy)
++ v(xdut.xmacro.xtap4.idle1) v(xdut.xmacro.xtap4.idle2) v(xdut.xmacro.xtap4.idle3) v(xdut.xmacro.xtap4.mid)
++ v(xdut.xmacro.xsh0.x) v(xdut.xmacro.xsh1.x) v(xdut.xmacro.xsh2.x) v(xdut.xmacro.xsh3.x) v(xdut.xmacro.xsh4.x)
++ v(xdut.xmacro.xshen.x) v(xdut.xmacro.sel0) v(xdut.xmacro.sel1) v(xdut.xmacro.sel2) v(xdut.xmacro.sel3)
++ v(xdut.xmacro.sel4) v(xdut.xmacro.sel0_b) v(xdut.xmacro.sel1_b) v(xdut.xmacro.sel2_b) v(xdut.xmacro.sel3_b)
++ v(xdut.xmacro.sel4_b) v(xdut.xmacro.en) v(xdut.xmacro.en_b) )
+save $drives $nodes
 
 * run the transient
 * ngspice takes one maximum step for the whole run, so it is 1 ns here and the
@@ -52,11 +68,7 @@ echo "gain_change: transient, 5.2 us"
 tran 0.2n 5.2u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata gain_change_record.txt v(code)
-+ @n.xdut.xmacro.xtap0.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap0.xpass_p.nsg13_hv_pmos[vgt]
-+ @n.xdut.xmacro.xtap1.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap1.xpass_p.nsg13_hv_pmos[vgt]
-+ @n.xdut.xmacro.xtap2.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap2.xpass_p.nsg13_hv_pmos[vgt]
-+ @n.xdut.xmacro.xtap3.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap3.xpass_p.nsg13_hv_pmos[vgt]
-+ @n.xdut.xmacro.xtap4.xpass_n.nsg13_hv_nmos[vgt] @n.xdut.xmacro.xtap4.xpass_p.nsg13_hv_pmos[vgt]
+wrdata gain_change_record.txt $drives
+wrdata gain_change_nodes.txt $nodes
 .endc
 .end

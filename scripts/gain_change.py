@@ -12,6 +12,7 @@ from record import check_operating_point, read_table, run_folder
 OVERDRIVE_N = [f"@n.xdut.xmacro.xtap{k}.xpass_n.nsg13_hv_nmos[vgt]" for k in range(5)]
 OVERDRIVE_P = [f"@n.xdut.xmacro.xtap{k}.xpass_p.nsg13_hv_pmos[vgt]" for k in range(5)]
 COLUMNS = ["v(code)", *OVERDRIVE_N, *OVERDRIVE_P]
+SUPPLY = "v(avdd)"
 
 
 def rising_crossings(time, value):
@@ -111,6 +112,32 @@ def break_before_make(time, drives, changes, end):
     return results
 
 
+def rail_excursion(table, supply, nodes):
+    """Largest excursion of any node beyond avdd or avss (0 V), with its node and time.
+
+    Returns (volts, node, seconds). A node inside the rails everywhere gives
+    its closest approach as a negative excursion.
+    """
+    if not nodes:
+        raise ValueError("no inner nodes in the record")
+    worst = (-math.inf, None, None)
+    for name in nodes:
+        beyond = np.maximum(table[name] - table[supply], -table[name])
+        k = int(np.argmax(beyond))
+        if beyond[k] > worst[0]:
+            worst = (float(beyond[k]), name, float(table["time"][k]))
+    return worst
+
+
+def report_excursion(path):
+    names = Path(path).read_text().split("\n", 1)[0].split() if Path(path).is_file() else []
+    nodes = [name for name in names[1:] if name != SUPPLY]
+    table = read_table(path, [SUPPLY, *nodes])
+    volts, node, moment = rail_excursion(table, SUPPLY, nodes)
+    print(f"gain_change: {len(nodes)} inner nodes, the farthest beyond a rail is {node} at {moment * 1e6:.4f} us")
+    print(f"rail_excursion_v = {volts:.4f}")
+
+
 def report(arguments):
     if not arguments.record:
         check_operating_point(run_folder())
@@ -127,11 +154,13 @@ def report(arguments):
     print(f"changes = {len(results)}")
     print(f"glitch_taps = {sum(len(taps) - 2 for _, _, _, taps in results)}")
     print(f"bbm_min_ns = {min(gap for _, _, gap, _ in results) * 1e9:.4f}")
+    report_excursion(arguments.nodes or run_folder() / "gain_change_nodes.txt")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure break before make of the gain_change bench")
     parser.add_argument("--record", help="record file (default: in $SIGNOFF_DIR)")
+    parser.add_argument("--nodes", help="record of the inner nodes (default: in $SIGNOFF_DIR)")
     parser.add_argument("--changes", type=int, required=True, help="gain changes the bench makes")
     parser.add_argument("--margin", type=float, required=True, help="volts below the threshold that count as on")
     arguments = parser.parse_args(argv)

@@ -248,6 +248,16 @@ def wake_settling(time, pd, out, band):
     return seconds
 
 
+def change_settling(time, pin, out, band):
+    """Settling time of the output after the gain pin rises, from the pin's midpoint."""
+    middle = (pin.max() + pin.min()) / 2
+    rises = [edge for edge, direction in crossings(time, pin, middle) if direction > 0]
+    if len(rises) != 1:
+        raise ValueError(f"record has {len(rises)} rising edges of the gain pin, the bench needs one")
+    seconds, _ = settle_time(time, out, rises[0], time[-1] + 1, band)
+    return seconds
+
+
 def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
     """Loop gain from the two injections of a Tian probe.
 
@@ -310,6 +320,12 @@ def report_wake(arguments):
     print(f"settle_us = {seconds * 1e6:.4f}")
 
 
+def report_recover(arguments):
+    table = read_table(arguments.record or run_folder() / "recover_record.txt", ["v(gain0)", "v(out)"])
+    seconds = change_settling(table["time"], table["v(gain0)"], table["v(out)"], arguments.band)
+    print(f"recover_us = {seconds * 1e6:.4f}")
+
+
 def report_loop(arguments):
     folder = run_folder() if arguments.record is None else Path(arguments.record).parent
     margins = []
@@ -364,12 +380,12 @@ def report_poles(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure a bench record")
-    parser.add_argument("measurement", choices=["gain", "step", "wake", "loop", "poles"])
+    parser.add_argument("measurement", choices=["gain", "step", "wake", "recover", "loop", "poles"])
     parser.add_argument("--record", help="record file, or the run folder for poles (default: $SIGNOFF_DIR)")
     parser.add_argument("--band", type=float, default=1e-3, help="settling band in volts")
     parser.add_argument("--gains", type=int, nargs="+", default=[1, 2, 4, 8, 16])
     arguments = parser.parse_args(argv)
-    report = {"gain": report_gain, "step": report_step, "wake": report_wake, "loop": report_loop,
+    report = {"gain": report_gain, "step": report_step, "wake": report_wake, "recover": report_recover, "loop": report_loop,
               "poles": report_poles}
     try:
         if not arguments.record:

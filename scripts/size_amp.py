@@ -428,6 +428,16 @@ def size(targets, tables, passives):
         count, finger = fingers(width, finger_grid, widest, "nearest")
         result.devices[name] = Device(cell, name, kind, targets.number(f"clamp.{side}_l_um"), count, finger)
 
+    # Anti-saturation clamp, fed by one unit of xp2 into a diode at a higher current density than xm5
+    unit = result.devices["xp2"]
+    result.devices["xm10"] = Device("pga_amp", "xm10", PMOS, unit.l_um, unit.fingers, unit.finger_um, isource)
+    m5 = result.devices["xm5"]
+    density = targets.number("antisat.density_ratio")
+    count, finger = fingers(m5.w_um * (isource / i1) / density, grid, widest, "nearest")
+    result.devices["xm11"] = Device("pga_amp", "xm11", NMOS, m5.l_um, count, finger, isource)
+    count, finger = fingers(targets.number("antisat.clamp_w_um"), finger_grid, widest, "nearest")
+    result.devices["xm12"] = Device("pga_amp", "xm12", NMOS, targets.number("antisat.clamp_l_um"), count, finger)
+
     for name in ("xm1", "xm3", "xm5", "xm6", "xm7", "xp1", "xp2", "xn1", "xn2"):
         device = result.devices[name]
         result.add(f"{name} W", device.w_um, "um", "all", f"L {device.l_um:g} um, ng {device.fingers}")

@@ -18,6 +18,15 @@ xm5 out n2 avss avss sg13_hv_nmos w=50u l=1u ng=10 $ short for a small C1 (0.28 
 xrc n2 nc avss rppd w=2u l=6.06u $ 749 ohm against 1/gm5 of 734 ohm at fast (amp_poles, extracted), so the zero stays in the left half-plane
 xcc out nc cap_cmim w=54.19u l=54.19u $ eq. 1.37 with sigma of 3 at fast; amp_poles measures the output pole at 3.77x the crossover there, extracted
 
+* anti-saturation clamp on n2
+* While the output is clipped high, xm4 pulls n2 to avss, and the output cannot
+* move until the tail has recharged n2 through Cc. xm12 holds n2 below the Vgs
+* of xm5 and is off in linear operation, because xm11 copies that Vgs plus one
+* overdrive over the corners.
+xm10 vclamp vbpo avdd avdd sg13_hv_pmos w=5u l=1u $ one unit of xp2, 20 uA
+xm11 vclamp vclamp avss avss sg13_hv_nmos w=1.04u l=1u $ four times the current density of xm5
+xm12 avdd vclamp n2 avss sg13_hv_nmos w=10u l=1u $ 0.4 nA at fast in linear operation, 0.36 V under its gate (schematic op)
+
 * power-down clamps
 xm8 n1 en_b avss avss sg13_hv_nmos w=1u l=0.45u
 xm9 n2 en_b avss avss sg13_hv_nmos w=1u l=0.45u

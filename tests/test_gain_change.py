@@ -81,11 +81,21 @@ def write_record(path, changes, end, glitch=None, drop_make=None):
     return path
 
 
-def run_script(folder, changes):
+def write_nodes(path, peak=3.75):
+    """A record of one inner node that rises to peak against a 3.6 V avdd."""
+    lines = [" time            v(avdd)         v(xdut.xmacro.xtap0.mid)"]
+    for k, level in enumerate([3.6, peak, 3.6, 3.6]):
+        lines.append(f"  {k * 1e-9: .10e}  {3.6: .10e}  {level: .10e} ")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_script(folder, changes, nodes=True):
     # Leave the simulator log of a converged run, as a run folder holds
     log = Path(folder) / "run.log"
     if not log.exists():
         log.write_text("Note: Dynamic gmin stepping completed\n")
+    if nodes and not (Path(folder) / "gain_change_nodes.txt").exists():
+        write_nodes(Path(folder) / "gain_change_nodes.txt")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "gain_change.py"),
                              "--changes", str(changes), "--margin", str(MARGIN)],
@@ -209,3 +219,58 @@ def test_garbled_record_fails(tmp_path):
     assert result.returncode != 0
     assert "bbm_min_ns" not in result.stdout
     assert "is not a number" in result.stderr
+
+
+def node_table(values, supply=3.6, samples=20):
+    """A record of inner nodes, each held at its list of levels in turn."""
+    time = np.arange(samples) * 1e-9
+    table = {"time": time, gain_change.SUPPLY: np.full_like(time, supply)}
+    for name, levels in values.items():
+        table[name] = np.repeat(levels, samples // len(levels)).astype(float)
+    return table
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_rail_excursion_picks_the_worst_node(order):
+    values = {"a": [0.0, 3.75, 1.0, 0.0], "b": [0.0, -0.32, 3.6, 3.6]}
+    names = [f"v({name})" for name in order]
+    table = node_table({f"v({name})": values[name] for name in order})
+    volts, node, moment = gain_change.rail_excursion(table, gain_change.SUPPLY, names)
+    assert volts == pytest.approx(0.32)
+    assert node == "v(b)"
+    assert moment == pytest.approx(5e-9)
+
+
+def test_rail_excursion_above_avdd():
+    table = node_table({"v(a)": [3.6, 3.85, 3.6, 3.6]})
+    volts, node, _ = gain_change.rail_excursion(table, gain_change.SUPPLY, ["v(a)"])
+    assert volts == pytest.approx(0.25)
+
+
+def test_rail_excursion_inside_the_rails_is_negative():
+    table = node_table({"v(a)": [0.5, 1.0, 3.0, 2.0]})
+    volts, _, _ = gain_change.rail_excursion(table, gain_change.SUPPLY, ["v(a)"])
+    assert volts == pytest.approx(-0.5)
+
+
+def test_rail_excursion_needs_nodes():
+    with pytest.raises(ValueError, match="no inner nodes"):
+        gain_change.rail_excursion(node_table({}), gain_change.SUPPLY, [])
+
+
+def test_missing_node_record_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        gain_change.report_excursion(tmp_path / "gain_change_nodes.txt")
+
+
+def test_script_prints_the_rail_excursion(tmp_path):
+    write_record(tmp_path / "gain_change_record.txt", [change(100e-9, 1, 2, 5e-9, 17e-9)], 300e-9)
+    result = run_script(tmp_path, 1)
+    assert result.returncode == 0
+    assert figures(result)["rail_excursion_v"] == pytest.approx(0.15)
+
+
+def test_script_fails_without_the_node_record(tmp_path):
+    write_record(tmp_path / "gain_change_record.txt", [change(100e-9, 1, 2, 5e-9, 17e-9)], 300e-9)
+    result = run_script(tmp_path, 1, nodes=False)
+    assert result.returncode != 0

@@ -409,3 +409,36 @@ def test_output_that_follows_ramped_edges_settles():
     # Settled when the delayed ramp ends, 1 + 5 - 2.5 ns after the source's midpoint
     assert results["rise"] == pytest.approx(3.5e-9, abs=0.6e-9)
     assert results["fall"] == pytest.approx(3.5e-9, abs=0.6e-9)
+
+
+def test_recovery_settling_from_the_gain_pin():
+    time = np.arange(0, 4e-6, 1e-9)
+    pin = np.where(time < 1.3e-6, 0.0, 1.2)
+    tau = 150e-9
+    out = np.where(time < 1.5e-6, 3.0, 2.11 + 0.89 * np.exp(-(time - 1.5e-6) / tau))
+    seconds = measure.change_settling(time, pin, out, 1e-3)
+    expected = 0.2e-6 + tau * math.log(0.89 / 1e-3)
+    print(f"    recovery {seconds * 1e6:.4f} us, expected {expected * 1e6:.4f} us")
+    assert seconds == pytest.approx(expected, abs=2e-9)
+
+
+def test_recovery_needs_one_rising_pin():
+    time = np.arange(0, 4e-6, 1e-9)
+    pin = np.where(time < 1.3e-6, 1.2, 0.0)
+    with pytest.raises(ValueError, match="rising edges"):
+        measure.change_settling(time, pin, np.full_like(time, 2.0), 1e-3)
+
+
+def test_script_prints_the_recovery(tmp_path):
+    time = np.arange(0, 3.3e-6, 2e-9)
+    pin = np.where(time < 1.3e-6, 0.0, 1.2)
+    out = np.where(time < 1.6e-6, 3.0, 2.11)
+    write_table(tmp_path / "recover_record.txt", ["time", "v(gain0)", "v(out)"], [time, pin, out])
+    result = run_script(tmp_path, "recover")
+    assert result.returncode == 0
+    assert "recover_us = 0.30" in result.stdout
+
+
+def test_script_fails_without_a_recovery_record(tmp_path):
+    result = run_script(tmp_path, "recover")
+    assert result.returncode != 0

@@ -45,6 +45,11 @@ nmos_l_um = 0.45
 pmos_w_um = 2.0
 pmos_l_um = 0.4
 
+[antisat]
+density_ratio = 4
+clamp_w_um = 10.0
+clamp_l_um = 1.0
+
 [load]
 cl_pf = 5.0
 ladder_pf = 0.2
