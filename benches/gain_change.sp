@@ -17,6 +17,38 @@ vsig sig 0 {vmid+0.01}
 * macro does not always converge. The output has settled by the first change.
 vlpd logicpd 0 pwl(0 {dvdd} 0.2u {dvdd} 0.205u 0)
 
+* replicas of the pass devices
+* Each replica sees the gate, tap and fb voltages of its tap gate through an
+* ideal copy, so its model gives the overdrive at the device's own bias. The
+* pass devices themselves cannot be probed once the taps are extracted. Their
+* sizes follow xpass_n and xpass_p of pga_tap.
+efb copy_fb 0 xdut.fb 0 1
+etap0 copy_tap0 0 out 0 1
+egate_n0 copy_gate_n0 0 xdut.xmacro.xtap0.gate_n 0 1
+egate_p0 copy_gate_p0 0 xdut.xmacro.xtap0.gate_p 0 1
+xpass_n0 copy_tap0 copy_gate_n0 copy_fb 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xpass_p0 copy_tap0 copy_gate_p0 copy_fb avdd sg13_hv_pmos w=30u l=0.4u ng=6
+etap1 copy_tap1 0 xdut.xmacro.t2 0 1
+egate_n1 copy_gate_n1 0 xdut.xmacro.xtap1.gate_n 0 1
+egate_p1 copy_gate_p1 0 xdut.xmacro.xtap1.gate_p 0 1
+xpass_n1 copy_tap1 copy_gate_n1 copy_fb 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xpass_p1 copy_tap1 copy_gate_p1 copy_fb avdd sg13_hv_pmos w=30u l=0.4u ng=6
+etap2 copy_tap2 0 xdut.xmacro.t4 0 1
+egate_n2 copy_gate_n2 0 xdut.xmacro.xtap2.gate_n 0 1
+egate_p2 copy_gate_p2 0 xdut.xmacro.xtap2.gate_p 0 1
+xpass_n2 copy_tap2 copy_gate_n2 copy_fb 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xpass_p2 copy_tap2 copy_gate_p2 copy_fb avdd sg13_hv_pmos w=30u l=0.4u ng=6
+etap3 copy_tap3 0 xdut.xmacro.t8 0 1
+egate_n3 copy_gate_n3 0 xdut.xmacro.xtap3.gate_n 0 1
+egate_p3 copy_gate_p3 0 xdut.xmacro.xtap3.gate_p 0 1
+xpass_n3 copy_tap3 copy_gate_n3 copy_fb 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xpass_p3 copy_tap3 copy_gate_p3 copy_fb avdd sg13_hv_pmos w=30u l=0.4u ng=6
+etap4 copy_tap4 0 xdut.xmacro.t16 0 1
+egate_n4 copy_gate_n4 0 xdut.xmacro.xtap4.gate_n 0 1
+egate_p4 copy_gate_p4 0 xdut.xmacro.xtap4.gate_p 0 1
+xpass_n4 copy_tap4 copy_gate_n4 copy_fb 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xpass_p4 copy_tap4 copy_gate_p4 copy_fb avdd sg13_hv_pmos w=30u l=0.4u ng=6
+
 * gain codes 1, 2, 4, 8, 16, 8, 4, 2, 1, 16, 1, changing every 0.4 us
 * The falling pin leads the rising one by 3 ns, so most changes pass
 * through a decode glitch to gain 1.
@@ -35,14 +67,14 @@ set num_threads=1
 
 * conduction of the pass devices
 * A pass device is on when its gate is beyond its source by its threshold.
-* The model gives that overdrive (vgt) at the device's own bias and corner,
-* and the post script counts a device on from 0.1 V below its threshold.
-set drives = ( v(code) @n.xdut.xmacro.xtap0.xpass_n.nsg13_hv_nmos[vgt]
-+ @n.xdut.xmacro.xtap0.xpass_p.nsg13_hv_pmos[vgt] @n.xdut.xmacro.xtap1.xpass_n.nsg13_hv_nmos[vgt]
-+ @n.xdut.xmacro.xtap1.xpass_p.nsg13_hv_pmos[vgt] @n.xdut.xmacro.xtap2.xpass_n.nsg13_hv_nmos[vgt]
-+ @n.xdut.xmacro.xtap2.xpass_p.nsg13_hv_pmos[vgt] @n.xdut.xmacro.xtap3.xpass_n.nsg13_hv_nmos[vgt]
-+ @n.xdut.xmacro.xtap3.xpass_p.nsg13_hv_pmos[vgt] @n.xdut.xmacro.xtap4.xpass_n.nsg13_hv_nmos[vgt]
-+ @n.xdut.xmacro.xtap4.xpass_p.nsg13_hv_pmos[vgt] )
+* The replica's model gives that overdrive (vgt) at the device's own bias and
+* corner, and the post script counts a device on from 0.1 V below its threshold.
+set drives = ( v(code) @n.xpass_n0.nsg13_hv_nmos[vgt]
++ @n.xpass_p0.nsg13_hv_pmos[vgt] @n.xpass_n1.nsg13_hv_nmos[vgt]
++ @n.xpass_p1.nsg13_hv_pmos[vgt] @n.xpass_n2.nsg13_hv_nmos[vgt]
++ @n.xpass_p2.nsg13_hv_pmos[vgt] @n.xpass_n3.nsg13_hv_nmos[vgt]
++ @n.xpass_p3.nsg13_hv_pmos[vgt] @n.xpass_n4.nsg13_hv_nmos[vgt]
++ @n.xpass_p4.nsg13_hv_pmos[vgt] )
 
 * every inner node of the taps and shifters, against the rails
 set nodes = ( v(avdd) v(xdut.xmacro.xtap0.gate_n) v(xdut.xmacro.xtap0.gate_p) v(xdut.xmacro.xtap0.busy)

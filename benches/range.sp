@@ -1,4 +1,4 @@
-input range testbench, gain 1 swept from vcm to each rail
+input range testbench, gain 1 swept from above vcm down to avss
 .include spice/apatite_gain.spice
 .include benches/fixture.inc
 .param vmid={vdd/2}
@@ -17,20 +17,18 @@ vl3 logic3 0 0
 vl4 logic4 0 0
 vlpd logicpd 0 0
 vsig sig 0 {vmid}
-.csparam rail={vdd}
-.csparam middle={vmid}
+.csparam start={vmid + 0.1}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* sweep down to avss, then up to avdd, each from vcm
-echo "range: dc sweep from vcm to 0 V"
-dc vsig $&middle 0 -2m
+* sweep down to avss from just above vcm
+* The top of the range is the tail's, stated for each corner and checked by
+* the range_top bench, because this test cannot see a starved tail.
+echo "range: dc sweep from vcm + 0.1 V to 0 V"
+dc vsig $&start 0 -2m
 wrdata range_down.txt v(inp) v(vcm) v(out)
-echo "range: dc sweep from vcm to avdd"
-dc vsig $&middle $&rail 2m
-wrdata range_up.txt v(inp) v(vcm) v(out)
 .endc
 .end

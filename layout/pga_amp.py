@@ -194,5 +194,73 @@ drain_start, _ = xm6.drain_bar(xm6.odd(), TOP_Y + 7.5)
 hline("Metal2", OUT_X - 0.145, drain_start, TOP_Y + 7.5)
 via(2, OUT_X, TOP_Y + 7.5)
 
+# Place the anti-saturation clamp between the pair and the output bus, xm11 and xm12 above the n2 bus
+say("placing the anti-saturation clamp")
+CLAMP_X, CLAMP_Y = 48.0, 12.0
+rect("ThickGateOx", 46.68, 11.0, 56.0, 19.0)
+xm11 = Device("nmosHV", CLAMP_X, CLAMP_Y, w="1.04u", l="1u", ng=1)
+xm12 = Device("nmosHV", CLAMP_X + 2.4, CLAMP_Y, w="10u", l="1u", ng=2)
+
+# Tie xm11's source down to the nmos row's substrate tie through Metal3
+source_x = xm11.strip(0)
+rect("Metal1", source_x - 0.08, CLAMP_Y - 0.9, source_x + 0.08, CLAMP_Y)
+stack(source_x, CLAMP_Y - 0.7, 1, 3)
+vline("Metal3", source_x, avss_y - 0.145, CLAMP_Y - 0.7 + 0.145)
+stack(source_x, avss_y, 1, 3)
+
+# Make xm11 a diode and join its gate to xm12's
+diode_y = xm11.gate_strap("above")
+hline("Metal1", xm11.gates[-1][1], xm11.strip(1) + 0.08, diode_y, 0.29)
+rect("Metal1", xm11.strip(1) - 0.08, xm11.y2, xm11.strip(1) + 0.08, diode_y)
+clamp_gate_y = xm12.gate_strap("above")
+vclamp_x = xm11.gates[0][0] + 0.15
+vline("Metal1", vclamp_x, diode_y, clamp_gate_y, 0.29)
+hline("Metal1", vclamp_x, xm12.gates[0][0], clamp_gate_y, 0.29)
+
+# Take xm12's sources down to the n2 bus and its drain out to avdd in Metal2
+for index in xm12.even():
+    xm12.extend([index], N2_Y - 0.145)
+    via(1, xm12.strip(index), N2_Y)
+CLAMP_AVDD_X = 55.4
+drain_y = CLAMP_Y + 2.5
+via(1, xm12.strip(1), drain_y)
+hline("Metal2", xm12.strip(1) - 0.145, CLAMP_AVDD_X + 0.145, drain_y)
+
+# Place xm10 in a small well that joins the output source's well, with its own tie
+WELL_X1, WELL_X2, WELL_Y = 47.4, 55.8, 44.0
+well(WELL_X1, WELL_Y, WELL_X2, SOURCE_WELL_Y)
+clamp_avdd_y = tie("ntap1", WELL_X1 + TIE_INSET, WELL_Y + TIE_INSET - 0.5 + 0.5, WELL_X2 - TIE_INSET)
+xm10 = Device("pmosHV", WELL_X1 + 1.6, WELL_Y + 3.6, w="5u", l="1u", ng=1)
+xm10.extend([0], clamp_avdd_y)
+hline("Metal1", WELL_X2 - TIE_INSET - 0.5, CLAMP_AVDD_X + 0.145, clamp_avdd_y, 0.29)
+vline("Metal2", CLAMP_AVDD_X, drain_y - 0.145, clamp_avdd_y + 0.145)
+via(1, CLAMP_AVDD_X, clamp_avdd_y)
+
+# Join the clamp's well tie to the avdd tie at the top through Metal3
+RISER_X = 52.0
+stack(RISER_X, clamp_avdd_y, 1, 3)
+vline("Metal3", RISER_X, clamp_avdd_y - 0.145, avdd_y + 0.145)
+stack(RISER_X, avdd_y, 1, 3)
+
+# Run vclamp from xm11 up to xm10's drain in Metal2
+via(1, vclamp_x, clamp_gate_y)
+vclamp_y = xm10.y1 + 1.5
+vline("Metal2", vclamp_x, clamp_gate_y - 0.145, vclamp_y + 0.145)
+via(1, xm10.strip(1), vclamp_y)
+hline("Metal2", vclamp_x - 0.145, xm10.strip(1) + 0.145, vclamp_y)
+label("Metal2", "vclamp", vclamp_x, 30.0)
+
+# Bring vbpo from xm6's gate strap down to xm10's gate
+bias_gate_y = xm10.gate_strap("above")
+VBPO_X = 53.3
+hline("Metal1", xm10.gates[-1][1], VBPO_X + 0.145, bias_gate_y, 0.29)
+via(1, VBPO_X, bias_gate_y)
+feed_x = xm6.gates[0][0] + 0.2
+feed_y = SOURCE_WELL_Y - 0.5
+via(1, feed_x, vbpo_y)
+vline("Metal2", feed_x, feed_y - 0.145, vbpo_y + 0.145)
+hline("Metal2", VBPO_X - 0.145, feed_x + 0.145, feed_y)
+vline("Metal2", VBPO_X, bias_gate_y - 0.145, feed_y + 0.145)
+
 # Write the cell
 drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pga_amp.gds")

@@ -9,8 +9,8 @@ import numpy as np
 
 from record import check_operating_point, read_table, run_folder
 
-OVERDRIVE_N = [f"@n.xdut.xmacro.xtap{k}.xpass_n.nsg13_hv_nmos[vgt]" for k in range(5)]
-OVERDRIVE_P = [f"@n.xdut.xmacro.xtap{k}.xpass_p.nsg13_hv_pmos[vgt]" for k in range(5)]
+OVERDRIVE_N = [f"@n.xpass_n{k}.nsg13_hv_nmos[vgt]" for k in range(5)]
+OVERDRIVE_P = [f"@n.xpass_p{k}.nsg13_hv_pmos[vgt]" for k in range(5)]
 COLUMNS = ["v(code)", *OVERDRIVE_N, *OVERDRIVE_P]
 SUPPLY = "v(avdd)"
 

@@ -9,8 +9,7 @@ import numpy as np
 from record import check_operating_point, read_table, run_folder
 
 COLUMNS = ["v(inp)", "v(vcm)", "v(out)"]
-RECORDS = ["range_down.txt", "range_up.txt"]
-SWING_PEAK = 0.5
+RECORDS = ["range_down.txt"]
 
 
 def crossing(x, y, k, level):
@@ -92,8 +91,8 @@ def read_sweeps(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Input range of the gain-1 follower")
-    parser.add_argument("--folder", help="run folder with the two sweeps and run.log (default: $SIGNOFF_DIR)")
+    parser = argparse.ArgumentParser(description="Low end of the input range of the gain-1 follower")
+    parser.add_argument("--folder", help="run folder with the sweep and run.log (default: $SIGNOFF_DIR)")
     parser.add_argument("--band", type=float, default=1e-3, help="error band in volts")
     arguments = parser.parse_args(argv)
     try:
@@ -105,17 +104,12 @@ def main(argv=None):
         print(f"range: error: {error}", file=sys.stderr)
         return 1
 
-    # Report the limits
+    # Report the low end
     print(f"range: error at vcm ({result['vcm']:.4f} V) is {result['error_at_vcm'] * 1e3:+.4f} mV")
-    for side in ("low", "high"):
-        if result[f"{side}_is_sweep_end"]:
-            print(f"range: the error stays in the band to the {side} end of the sweep, which is the figure")
+    if result["low_is_sweep_end"]:
+        print("range: the error stays in the band to the low end of the sweep, which is the figure")
     print(f"in_low_v = {result['in_low']:.4f}")
-    print(f"in_high_v = {result['in_high']:.4f}")
     print(f"out_low_v = {result['out_low']:.4f}")
-    print(f"out_high_v = {result['out_high']:.4f}")
-    print(f"in_low_margin_v = {result['vcm'] - SWING_PEAK - result['in_low']:.4f}")
-    print(f"in_high_margin_v = {result['in_high'] - result['vcm'] - SWING_PEAK:.4f}")
     return 0
 
 

@@ -326,6 +326,25 @@ def report_recover(arguments):
     print(f"recover_us = {seconds * 1e6:.4f}")
 
 
+def low_frequency_db(frequency, loop, highest=1e3):
+    """Loop gain in dB at the lowest frequency of the record, which must lie below highest."""
+    if frequency[0] > highest:
+        raise ValueError(f"record starts at {frequency[0]:g} Hz, above {highest:g} Hz")
+    magnitude = abs(loop[0])
+    if magnitude <= 1:
+        raise ValueError(f"loop gain of {magnitude:.3g} at {frequency[0]:g} Hz, the loop is open or broken")
+    return 20 * math.log10(magnitude)
+
+
+def report_top(arguments):
+    folder = run_folder() if arguments.record is None else Path(arguments.record)
+    gains = {point: low_frequency_db(*read_tian(folder / f"range_top_{point}.txt")) for point in ("middle", "top")}
+    print(f"range_top: loop gain {gains['middle']:.2f} dB at vcm, {gains['top']:.2f} dB at the top")
+    print(f"a0_vcm_db = {gains['middle']:.3f}")
+    print(f"a0_top_db = {gains['top']:.3f}")
+    print(f"a0_drop_db = {gains['middle'] - gains['top']:.4f}")
+
+
 def report_loop(arguments):
     folder = run_folder() if arguments.record is None else Path(arguments.record).parent
     margins = []
@@ -380,12 +399,12 @@ def report_poles(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure a bench record")
-    parser.add_argument("measurement", choices=["gain", "step", "wake", "recover", "loop", "poles"])
+    parser.add_argument("measurement", choices=["gain", "step", "wake", "recover", "loop", "top", "poles"])
     parser.add_argument("--record", help="record file, or the run folder for poles (default: $SIGNOFF_DIR)")
     parser.add_argument("--band", type=float, default=1e-3, help="settling band in volts")
     parser.add_argument("--gains", type=int, nargs="+", default=[1, 2, 4, 8, 16])
     arguments = parser.parse_args(argv)
-    report = {"gain": report_gain, "step": report_step, "wake": report_wake, "recover": report_recover, "loop": report_loop,
+    report = {"gain": report_gain, "step": report_step, "wake": report_wake, "recover": report_recover, "loop": report_loop, "top": report_top,
               "poles": report_poles}
     try:
         if not arguments.record:

@@ -435,7 +435,7 @@ def size(targets, tables, passives):
     density = targets.number("antisat.density_ratio")
     count, finger = fingers(m5.w_um * (isource / i1) / density, grid, widest, "nearest")
     result.devices["xm11"] = Device("pga_amp", "xm11", NMOS, m5.l_um, count, finger, isource)
-    count, finger = fingers(targets.number("antisat.clamp_w_um"), finger_grid, widest, "nearest")
+    count, finger = fingers(targets.number("antisat.clamp_w_um"), finger_grid, targets.finger("antisat"), "nearest")
     result.devices["xm12"] = Device("pga_amp", "xm12", NMOS, targets.number("antisat.clamp_l_um"), count, finger)
 
     for name in ("xm1", "xm3", "xm5", "xm6", "xm7", "xp1", "xp2", "xn1", "xn2"):

@@ -25,7 +25,7 @@ xcc out nc cap_cmim w=54.19u l=54.19u $ eq. 1.37 with sigma of 3 at fast; amp_po
 * overdrive over the corners.
 xm10 vclamp vbpo avdd avdd sg13_hv_pmos w=5u l=1u $ one unit of xp2, 20 uA
 xm11 vclamp vclamp avss avss sg13_hv_nmos w=1.04u l=1u $ four times the current density of xm5
-xm12 avdd vclamp n2 avss sg13_hv_nmos w=10u l=1u $ 0.4 nA at fast in linear operation, 0.36 V under its gate (schematic op)
+xm12 avdd vclamp n2 avss sg13_hv_nmos w=10u l=1u ng=2 $ 0.4 nA at fast in linear operation, 0.36 V under its gate (schematic op)
 
 * power-down clamps
 xm8 n1 en_b avss avss sg13_hv_nmos w=1u l=0.45u

@@ -28,11 +28,9 @@ def follower(inp, low, high, offset=-2e-4):
     return np.clip(inp + offset, low, high)
 
 
-def sweep_folder(folder, low, high, stop=3.0, log="Note: Dynamic gmin stepping completed\n"):
-    down = np.linspace(VCM, 0.0, 15001)
-    up = np.linspace(VCM, stop, 15001)
+def sweep_folder(folder, low, high, log="Note: Dynamic gmin stepping completed\n"):
+    down = np.linspace(VCM + 0.1, 0.0, 16001)
     write_sweep(folder / "range_down.txt", down, np.full_like(down, VCM), follower(down, low, high))
-    write_sweep(folder / "range_up.txt", up, np.full_like(up, VCM), follower(up, low, high))
     (folder / "run.log").write_text(log)
     return folder
 
@@ -107,24 +105,17 @@ def test_follower_not_tracking_fails():
         input_range.follower_range(inp, np.full_like(inp, VCM), np.full_like(inp, 0.2), BAND)
 
 
-def test_main_prints_margins(tmp_path, capsys):
+def test_main_prints_the_low_end(tmp_path, capsys):
     status, figures, _ = run_main(sweep_folder(tmp_path, 0.3, 2.4), capsys)
     assert status == 0
-    assert figures["in_high_margin_v"] == pytest.approx(2.4 + 2e-4 + BAND - VCM - 0.5, abs=1e-4)
-    assert figures["in_low_margin_v"] == pytest.approx(VCM - 0.5 - (0.3 + 2e-4 - BAND), abs=1e-4)
+    assert figures["in_low_v"] == pytest.approx(0.3 + 2e-4 - BAND, abs=1e-4)
     assert figures["out_low_v"] == pytest.approx(0.3, abs=1e-4)
-
-
-def test_negative_margin(tmp_path, capsys):
-    status, figures, _ = run_main(sweep_folder(tmp_path, 0.3, 1.9), capsys)
-    assert status == 0
-    assert figures["in_high_margin_v"] == pytest.approx(1.9 + 2e-4 + BAND - 2.0, abs=1e-4)
-    assert figures["in_high_margin_v"] < 0
+    assert "in_high_v" not in figures
 
 
 def test_missing_record_fails(tmp_path, capsys):
     sweep_folder(tmp_path, 0.3, 2.4)
-    (tmp_path / "range_up.txt").unlink()
+    (tmp_path / "range_down.txt").unlink()
     status, figures, error = run_main(tmp_path, capsys)
     assert status == 1 and not figures
     assert "not found" in error
@@ -143,7 +134,7 @@ def test_garbled_record_fails(tmp_path, capsys):
 
 def test_truncated_record_fails(tmp_path, capsys):
     sweep_folder(tmp_path, 0.3, 2.4)
-    path = tmp_path / "range_up.txt"
+    path = tmp_path / "range_down.txt"
     path.write_text(path.read_text()[:-20])
     status, figures, _ = run_main(tmp_path, capsys)
     assert status == 1 and not figures

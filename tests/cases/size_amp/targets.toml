@@ -49,6 +49,7 @@ pmos_l_um = 0.4
 density_ratio = 4
 clamp_w_um = 10.0
 clamp_l_um = 1.0
+finger_w_max_um = 5
 
 [load]
 cl_pf = 5.0
