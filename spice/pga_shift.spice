@@ -18,8 +18,8 @@ xbuf_n out_b out avss avss sg13_hv_nmos w=1u l=0.45u
 * without this capacitor out followed avdd up to 0.56 V at the fast corner.
 * The top plate sits on avdd, because the model's series node on x kept the
 * operating point of the whole macro from converging.
+* The bottom plate's load on x comes from the extraction, as the model has none.
 xhold avdd x cap_cmim w=3u l=3u $ 13.5 fF, several times the rest of x
-xhold_bottom x avss cparasitic c=0.11f $ bottom plate of xhold to the substrate
 
 * hold out at avss during a supply ramp
 * The pmos devices on out couple it to avdd while avdd is below the
