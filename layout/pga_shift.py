@@ -12,7 +12,7 @@ PMOS_Y = 5.8
 CHANNEL_Y = 5.0                     # Metal2 tracks between the rows
 LOW_Y, HIGH_Y = 3.5, 7.0            # out and x to the capacitors in Metal3
 OUT_JOG_X, OUT_B_JOG_X = 9.15, 11.1 # Metal2 drops beside the drains
-XDOWN_X, XUP_X = 1.0, 1.6
+XDOWN_X, XUP_X = 1.0, 1.0
 XINV_P_X, XBUF_P_X = 7.68, 9.76
 UP_GATE_X = 4.0                     # where xup's gate drops to avss
 
@@ -88,6 +88,7 @@ for nmos in (xinv_n, xbuf_n):
 xdown.extend(xdown.even(), avss_y)
 for pmos in (xup, xinv_p, xbuf_p):
     pmos.extend([0], avdd_y)
+hline("Metal1", xup.strip(0) - 0.08, TIE_INSET + 0.5, avdd_y, 0.6)
 
 # Strap the input gate and lead it to the left edge
 say("routing in, x, out and out_b")
@@ -108,6 +109,9 @@ via(1, xdown.strip(1), (xdown.y1 + xdown.y2) / 2)
 vline("Metal2", xdown.strip(1), (xdown.y1 + xdown.y2) / 2, CHANNEL_Y)
 up_drain_x = xup.strip(1)
 via(1, up_drain_x, (xup.y1 + xup.y2) / 2)
+
+# Grow the pad on xup's short drain above the device, since alone it is under the least Metal1 area
+rect("Metal1", up_drain_x - 0.145, xup.y1 + 0.005, up_drain_x + 0.145, xup.y2 + 0.2)
 vline("Metal2", up_drain_x, CHANNEL_Y - 0.15, HIGH_Y)
 hline("Metal2", xdown.strip(1) - 0.15, inv_gate_x + 0.145, CHANNEL_Y)
 via(1, inv_gate_x, CHANNEL_Y)
