@@ -24,5 +24,5 @@ xhold avdd x cap_cmim w=3u l=3u $ 13.5 fF, several times the rest of x
 * hold out at avss during a supply ramp
 * The pmos devices on out couple it to avdd while avdd is below the
 * thresholds, and out reached 0.35 V at the slow corner without this load.
-xlow avss out cap_cmim w=4u l=4u $ 24 fF, which kept every select under 0.05 V in supply_order, top plate on avss
+xlow avss out cap_cmim w=4u l=4u $ 24 fF, top plate on avss, selects peak at 0.049 V in supply_order at slow (0.063 V with the extracted shifter)
 .ends pga_shift
