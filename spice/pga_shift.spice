@@ -18,11 +18,11 @@ xbuf_n out_b out avss avss sg13_hv_nmos w=1u l=0.45u
 * without this capacitor out followed avdd up to 0.56 V at the fast corner.
 * The top plate sits on avdd, because the model's series node on x kept the
 * operating point of the whole macro from converging.
+* The bottom plate's load on x comes from the extraction, as the model has none.
 xhold avdd x cap_cmim w=3u l=3u $ 13.5 fF, several times the rest of x
-xhold_bottom x avss cparasitic c=0.11f $ bottom plate of xhold to the substrate
 
 * hold out at avss during a supply ramp
 * The pmos devices on out couple it to avdd while avdd is below the
 * thresholds, and out reached 0.35 V at the slow corner without this load.
-xlow avss out cap_cmim w=4u l=4u $ 24 fF, which kept every select under 0.05 V in supply_order, top plate on avss
+xlow avss out cap_cmim w=4u l=4u $ 24 fF, top plate on avss, selects peak at 0.049 V in supply_order at slow (0.063 V with the extracted shifter)
 .ends pga_shift
