@@ -18,19 +18,21 @@ xbias ibias vbp vbpo en en_b avdd 0 pga_bias
 xm7 drain7 vbp avdd avdd sg13_hv_pmos w=400u l=1u ng=40
 xm6 drain6 vbpo avdd avdd sg13_hv_pmos w=60u l=1u ng=12
 
-* Hold the drains where the amplifier holds them at mid-rail input: the output at
-* vdd/2 and the tail at vcm plus the pair's Vsg, taken as 0.8 V. The core_loop operating
-* point puts that Vsg between 0.51 V (fast) and 0.79 V (slow), with pga_bias as schematic.
+* load the tail with replicas of the input pair at mid-rail input, so that the
+* tail sits at vcm plus the pair's Vsg as in the amplifier, and hold the output
+* source's drain at vdd/2
 vsense7 drain7 tail 0
+xm1 0 mid tail tail sg13_hv_pmos w=240u l=1u ng=24
+xm2 0 mid tail tail sg13_hv_pmos w=240u l=1u ng=24
+vmid mid 0 {vdd/2}
 vsense6 drain6 out 0
-vtail tail 0 {vdd/2 + 0.8}
 vout out 0 {vdd/2}
 
 * The rows are DC, so the extracted wiring capacitance does not enter them.
 .control
 set num_threads=1
 op
-echo "pga_bias: ibias $&v(ibias) V, vbp $&v(vbp) V, vbpo $&v(vbpo) V, reference $&i(vref) A"
+echo "pga_bias: ibias $&v(ibias) V, vbp $&v(vbp) V, vbpo $&v(vbpo) V, tail $&v(tail) V, reference $&i(vref) A"
 let tail_ua = i(vsense7) * 1e6
 let out_ua = i(vsense6) * 1e6
 let tail_error_pct = abs(tail_ua / 40 - 1) * 100

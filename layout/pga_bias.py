@@ -96,10 +96,10 @@ label("Metal1", "ibias", (xn8.strip(1) + dummy_left.x1) / 2, ibias_y)
 
 # Place the pmos diodes and their clamps in one well, tops aligned under the avdd tie
 say("placing the pmos diodes")
-xp1 = Device("pmosHV", PMOS_X, PMOS_TOP - 10.0, w="100u", l="1u", ng=10)
+xp1 = Device("pmosHV", PMOS_X, PMOS_TOP - 10.16, w="101.6u", l="1u", ng=10)
 xp8 = Device("pmosHV", xp1.x2 + PMOS_GAP, PMOS_TOP - 2.0, w="2u", l="0.4u", ng=1)
 xp9 = Device("pmosHV", xp8.x2 + PMOS_GAP, PMOS_TOP - 2.0, w="2u", l="0.4u", ng=1)
-xp2 = Device("pmosHV", xp9.x2 + PMOS_GAP, PMOS_TOP - 5.0, w="5u", l="1u", ng=1)
+xp2 = Device("pmosHV", xp9.x2 + PMOS_GAP, PMOS_TOP - 5.07, w="5.07u", l="1u", ng=1)
 avdd_y = PMOS_TOP + TIE_GAP + 0.5
 well_right = xp2.x2 + PMOS_X
 well(0.0, WELL_Y, well_right, avdd_y + 0.5 + TIE_INSET)

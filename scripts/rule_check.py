@@ -514,9 +514,9 @@ def check_spacing(layout, cell, layers):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of a drawn IHP cell")
-    parser.add_argument("gds")
-    parser.add_argument("--top", help="cell to check, where the file has more than one top cell")
+    parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of drawn IHP cells")
+    parser.add_argument("gds", nargs="+", help="one GDS a cell")
+    parser.add_argument("--top", help="cell to check, where a file has more than one top cell")
     parser.add_argument("--tech", help="folder of the kit's layer maps (default: under $PDK_ROOT)")
     arguments = parser.parse_args(argv)
 
@@ -530,15 +530,20 @@ def main(argv=None):
         layers = read_layer_map(tech)
         say("layers " + ", ".join(f"{name} {source[0]}/{source[1]}" for name, source in layers.items()))
 
-        say(f"reading {arguments.gds}")
-        layout, cell = read_top_cell(arguments.gds, arguments.top)
-        lub = check_lub(layout, cell, layers)
-        violations = check_spacing(layout, cell, layers)
+        # Check each cell, then report the worst over all of them
+        worst_lub, violations = 0.0, 0
+        for gds in arguments.gds:
+            say(f"reading {gds}")
+            layout, cell = read_top_cell(gds, arguments.top)
+            lub = check_lub(layout, cell, layers)
+            found = check_spacing(layout, cell, layers)
+            say(f"{cell.name}: LU.b {lub:.3f} um, {found} wide-line spacing violations")
+            worst_lub, violations = max(worst_lub, lub), violations + found
     except RuleError as error:
         print(f"rule_check: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"lub_max_um = {lub:.3f}")
+    print(f"lub_max_um = {worst_lub:.3f}")
     print(f"space_violations = {violations}")
     return 0
 

@@ -404,7 +404,8 @@ def size(targets, tables, passives):
         point = tables[(PMOS, slow)].sweep(tail_l).solve("gmid", 2.0 / vdsat, f"{name} at Vdsat {vdsat:g} V")
         width = current / point["id_a_per_um"]
         count, finger = fingers(width / diode_ratio, finger_grid, targets.finger(group), "up")
-        result.devices[diode] = Device("pga_bias", diode, PMOS, tail_l, count, finger, diode_current)
+        trimmed = to_grid(finger * (1 + targets.number(f"{group}.diode_trim_pct") / 100), grid, "nearest")
+        result.devices[diode] = Device("pga_bias", diode, PMOS, tail_l, count, trimmed, diode_current)
         result.devices[name] = Device("pga_amp", name, PMOS, tail_l, count * diode_ratio, finger, current)
 
     # Reference tree from its inversion coefficient at the typical corner
@@ -428,9 +429,9 @@ def size(targets, tables, passives):
         count, finger = fingers(width, finger_grid, widest, "nearest")
         result.devices[name] = Device(cell, name, kind, targets.number(f"clamp.{side}_l_um"), count, finger)
 
-    # Anti-saturation clamp, fed by one unit of xp2 into a diode at a higher current density than xm5
-    unit = result.devices["xp2"]
-    result.devices["xm10"] = Device("pga_amp", "xm10", PMOS, unit.l_um, unit.fingers, unit.finger_um, isource)
+    # Anti-saturation clamp, fed by one finger of xm6 into a diode at a higher current density than xm5
+    unit = result.devices["xm6"]
+    result.devices["xm10"] = Device("pga_amp", "xm10", PMOS, unit.l_um, 1, unit.finger_um, i1 / unit.fingers)
     m5 = result.devices["xm5"]
     density = targets.number("antisat.density_ratio")
     count, finger = fingers(m5.w_um * (isource / i1) / density, grid, widest, "nearest")

@@ -12,8 +12,8 @@ xn2 x2 nb avss avss sg13_hv_nmos w=10u l=4u ng=2 $ 20 uA
 xn2c vbpo ibias x2 avss sg13_hv_nmos w=10u l=4u ng=2
 
 * pmos diodes for the tail and output source
-xp1 vbp vbp avdd avdd sg13_hv_pmos w=100u l=1u ng=10 $ quarter of the tail, same L
-xp2 vbpo vbpo avdd avdd sg13_hv_pmos w=5u l=1u $ twelfth of the output source, same L
+xp1 vbp vbp avdd avdd sg13_hv_pmos w=101.6u l=1u ng=10 $ a quarter of the tail, 1.6 % wider to centre the tail current over the corners
+xp2 vbpo vbpo avdd avdd sg13_hv_pmos w=5.07u l=1u $ a twelfth of the output source, 1.4 % wider, as xp1
 
 * power-down clamps
 xn8 ibias en_b avss avss sg13_hv_nmos w=1u l=0.45u

@@ -34,7 +34,7 @@ import size_amp  # noqa: E402
 # Offset at tt: 2 Id/gm = 0.13450 V, Cvt = sqrt(2) * 5 mV um, Cbeta = sqrt(2) * 1 % um,
 # A = 0.13450^2 / 4 * 2e-4 + 5e-5 = 5.0904e-5, B = 9.045e-7 + 0.65124 * 5e-5 = 3.3466e-5,
 # sigma = sqrt(A / 200 + B / 30) = 1.1705 mV.
-# Clamp: xm10 is one unit of xp2, and xm11 carries 20 uA at four times the density of xm5,
+# Clamp: xm10 is one finger of xm6, and xm11 carries 20 uA at four times the density of xm5,
 # 40 um * 20 / 240 / 4 = 0.833 um, 0.83 um on the grid.
 KNOWN_SIZES = {"xm1": (200, 1, 20), "xm2": (200, 1, 20), "xm3": (10, 3, 1), "xm4": (10, 3, 1),
                "xm5": (40, 1, 4), "xm7": (400, 1, 40), "xp1": (100, 1, 10), "xm6": (240, 1, 24),
@@ -42,7 +42,7 @@ KNOWN_SIZES = {"xm1": (200, 1, 20), "xm2": (200, 1, 20), "xm3": (10, 3, 1), "xm4
                "xn1c": (10, 4, 1), "xn2": (20, 4, 2), "xn2c": (20, 4, 2), "xnd0": (10, 4, 1),
                "xnd1": (10, 4, 1), "xm8": (1, 0.45, 1), "xm9": (1, 0.45, 1), "xn8": (1, 0.45, 1),
                "xn9": (1, 0.45, 1), "xp8": (2, 0.4, 1), "xp9": (2, 0.4, 1),
-               "xm10": (20, 1, 2), "xm11": (0.83, 1, 1), "xm12": (10, 1, 2)}
+               "xm10": (10, 1, 1), "xm11": (0.83, 1, 1), "xm12": (10, 1, 2)}
 KNOWN_FIGURES = [("gm1", "tt", 297.40), ("gm3", "tt", 240.0), ("gm5", "tt", 1200.0), ("C1", "tt", 1.000),
                  ("C2", "tt", 6.000), ("Cc required", "tt", 5.9538), ("Cc required", "slow", 6.6927),
                  ("Cc", "tt", 6.0852), ("GBW", "tt", 7.7784), ("thermal noise", "tt", 11.588),
@@ -343,3 +343,17 @@ def test_netlists_match_script(capsys):
         if "ng" in wanted and int(drawn["ng"] or 1) != int(wanted["ng"]):
             misses.append(f"{key[0]} {key[1]} ng={drawn['ng'] or 1}, script {wanted['ng']}")
     assert not misses, "\n".join(misses)
+
+
+def test_diode_trim_widens_the_diode_alone(tmp_path):
+    text = (CASE / "targets.toml").read_text()
+    text = text.replace("[tail]\ndiode_trim_pct = 0", "[tail]\ndiode_trim_pct = 1.6")
+    text = text.replace("[source]\ndiode_trim_pct = 0", "[source]\ndiode_trim_pct = -2")
+    targets = tmp_path / "targets.toml"
+    targets.write_text(text)
+    result = run(CASE, targets)
+    print("size_amp: xp1 10 um fingers 1.6 % wider, xp2 10 um fingers 2 % narrower, xm7 and xm6 unchanged")
+    assert result.devices["xp1"].finger_um == pytest.approx(10.16, abs=1e-6)
+    assert result.devices["xp2"].finger_um == pytest.approx(9.8, abs=1e-6)
+    assert result.devices["xm7"].finger_um == pytest.approx(10, abs=1e-6)
+    assert result.devices["xm6"].finger_um == pytest.approx(10, abs=1e-6)

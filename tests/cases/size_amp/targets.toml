@@ -29,10 +29,12 @@ vds_v = 1.0
 l_um = 1.0
 
 [tail]
+diode_trim_pct = 0
 vdsat_v = 0.1
 l_um = 1.0
 
 [source]
+diode_trim_pct = 0
 vdsat_v = 0.2
 
 [bias]
