@@ -17,11 +17,8 @@ MARGIN_ROWS = {1: "pm_gain1", 2: "pm_g2", 4: "pm_g4", 8: "pm_g8", 16: "pm_g16"}
 # Figures by corner: label, row, unit, digits, corners that the row covers, and
 # the qualifier that signoff adds to the corner for a statistic
 FIGURES = [
-    ("Input range, low", "range_in_low", "V", 3, CORNERS, ""),
-    ("Input range, high", "range_in_high", "V", 3, CORNERS, ""),
-    ("Output range at gain 1, low", "range_out_low", "V", 3, CORNERS, ""),
-    ("Output range at gain 1, high", "range_out_high", "V", 3, CORNERS, ""),
-    ("Input range above vcm + 0.5 V", "input_range_2vpp", "V", 3, CORNERS, ""),
+    ("Input range at gain 1, low end", "range_in_low", "V", 3, CORNERS, ""),
+    ("Output range at gain 1, low end", "range_out_low", "V", 3, CORNERS, ""),
     ("Gain error, gains 1 to 16", "function", "%", 3, CORNERS, ""),
     ("Active supply current", "iactive_all_corners", "mA", 3, CORNERS, ""),
     ("Power-down supply current", "ipd_all_corners", "uA", 3, CORNERS, ""),

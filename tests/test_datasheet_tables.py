@@ -58,8 +58,9 @@ def test_corner_figures(capsys):
     status, output, _ = run([CASE], capsys)
     assert status == 0
     rows = {row[0]: row[1:] for row in table_rows(output, "Figures at each corner")}
-    assert rows["Input range, high"] == ["V", "2.955", "2.494", "3.305"]
-    assert rows["Output range at gain 1, low"] == ["V", "0.406", "0.317", "0.524"]
+    assert rows["Input range at gain 1, low end"] == ["V", "0.405", "0.316", "0.523"]
+    assert rows["Output range at gain 1, low end"] == ["V", "0.406", "0.317", "0.524"]
+    assert "Input range, high" not in rows
     assert rows["Power-down supply current"] == ["uA", "0.012", "0.004", "0.101"]
     assert rows["THD, gain 4, 10 kHz, 2 Vpp"] == ["dBc", "-102.5", "-100.2", "-101.4"]
     assert rows["Input offset sigma, 30 samples"] == ["mV", "0.78", "not run", "not run"]
@@ -91,7 +92,7 @@ def test_conflicting_values_fail(tmp_path, capsys):
     assert "pm_g4 at slow" in error
 
 
-@pytest.mark.parametrize("row", ["pm_g8,fast", "range_out_high,slow", "thd_g4_100k,tt", 'offset_sigma,"tt'])
+@pytest.mark.parametrize("row", ["pm_g8,fast", "range_out_low,slow", "thd_g4_100k,tt", 'offset_sigma,"tt'])
 def test_missing_figure_fails(tmp_path, capsys, row):
     path = edited_case(tmp_path, lambda lines: [line for line in lines if not line.startswith(row)])
     status, output, error = run([path], capsys)
