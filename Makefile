@@ -8,10 +8,10 @@ all: ctrl layout model
 
 include mk/*.mk
 
-# Main figures at the typical corner
+# Main figures at the typical corner, nominal run only
 sim: ctrl layout model
-	signoff sim signoff/apatite_gain.toml func --corner tt
-	signoff sim signoff/apatite_gain.toml thd --corner tt
+	signoff sim signoff/apatite_gain.toml func --corner tt -j 1 --samples 0
+	signoff sim signoff/apatite_gain.toml thd --corner tt -j 1 --samples 0
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/apatite_gain.sim.thd/spec/thd/tt/thd_record.txt 10e3 build/spectrum_tt.png
 	@echo "sim: spectrum written to build/spectrum_tt.png"
 

@@ -1,11 +1,11 @@
 * bench fixture of the macro pins
 
 * reference sources, pin buffers and load
-.subckt bench_pins avss inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd sig logic0 logic1 logic2 logic3 logic4 logicpd params: source_noise=1
+.subckt bench_pins avss inp vcm ibias out gain0 gain1 gain2 gain3 gain4 pd sig logic0 logic1 logic2 logic3 logic4 logicpd params: source_noise=1 vcm_ohm=50
 
 * vcm and the bias current come through their real source impedance
 vvcm vcm_src 0 {vdd/2}
-rvcm vcm_src vcm 50
+rvcm vcm_src vcm {vcm_ohm}
 cvcm vcm avss 2p
 vref ref 0 {vdd}
 iref ref ibias 10u
