@@ -4,7 +4,7 @@ Design failures
 Each failure met while the macro was built is kept here with its cause and fix.
 
 Open-loop gain read 57 dB
-   The first amp_tb run at the typical corner gave an A0 of 57 dB. The ladder's current returned through the 50 ohm vcm source, and the bench's input resistor tied inp to the same pin, so the bench closed a positive-feedback path from out to inp. A0 is now measured with the vcm source resistance set to 1 mohm, which gave 80.8 dB, and longer mirror and output devices (L of 4 um and 2 um) raised it to 84 to 88 dB.
+   The first amp_tb run at the typical corner gave an A0 of 57 dB. The ladder's current returned through the 50 ohm vcm source, and the bench's input resistor tied inp to the same pin, so the bench closed a positive-feedback path from out to inp. A0 is now measured with the vcm source resistance set to 1 milliohm, which gave 80.8 dB, and longer mirror and output devices (L of 4 um and 2 um) raised it to 84 to 88 dB.
 
 Synthesis check without the cell library
    Yosys's check of the mapped control logic failed until the Liberty file was read with ``read_liberty -lib`` before it.
@@ -83,3 +83,30 @@ Gain change stopped by a short release edge
 
 Model THD flat with frequency
    The first Verilog-A model gave a THD at gain 4 and 2 Vpp that stayed near -108 dBc from 1 to 50 kHz and reached only -99.3 dBc at 100 kHz at the typical corner, where the extracted transistors give -102.5 dBc at 10 kHz and -84.4 dBc at 100 kHz. Its only nonlinearity sat in the DC error voltage, fitted to a DC sweep, so its input-referred error was divided by the DC gain at every frequency. Above the dominant pole the distortion comes from the output stage, whose error is divided by a first-stage gain that falls as 1/f. At 100 kHz it is mostly second harmonic (HD2 -86.1 dBc, HD3 -89.5 dBc, tt). The model now has second- and third-order terms in the output stage after the dominant pole, which the model bench fits at each corner to the transistors' harmonics at gain 4, 100 kHz, in at most four model runs. The model's THD then matches the transistors' within 0.02 dB at 100 kHz. At 10 kHz, which the fit does not use, it gives -102.3, -100.7 and -101.1 dBc against -102.5, -100.2 and -101.7 dBc (tt, slow, fast).
+
+Tap-driver nodes beyond the rails
+   At a gain change at fast (ff, 3.6 V, 105 C) gate_n of the tap being selected fell to -0.32 V, the node between xfree and xslow rose to 0.64 V above avdd, and the NAND stack's inner nodes fell to -0.26 V (gain_change bench, schematic, all 53 inner nodes of the taps and shifters recorded). The cause of the first two was the long xslow: its 2.4 um2 channel formed or vanished each time its source node moved, and took its charge from gate_n, or dumped it into a node that no device held. Its large gate also kicked the selects 0.26 V below avss. A charge-cancelling device on gate_n only brought the kick from 0.32 to 0.27 V. The slow pull-up is now a long pmos from avdd whose gate sits on avss, so its channel never switches and its drain node never floats, behind a small select switch. Nodes inside the four-high stack floated once a lower device was off and were kicked by the falling select that turned it off. Narrower stack devices and an nmos gate capacitor on each inner node hold them. The largest excursion is now 0.17 V at fast and 0.12 V at slow, with the break before make at 16.4 and 14.0 ns.
+
+Two-high stacks in the tap decode
+   A decode rebuilt from two NAND2s and a NOR2, to shorten the stacks, took the NOR's inner pmos node 0.30 V above avdd and the NAND's 0.24 V below avss, because each of those nodes floats behind one device that is off. It was dropped for the four-high NAND with gate capacitors on its inner nodes.
+
+Bias currents over 2 % at fast
+   The extracted bias tree gave 41.09 uA in the tail replica and 245.0 uA in the output-source replica at fast, 2.7 and 2.1 % high, and 0.4 and 0.8 % at slow. The bench's reference source adds (avdd - V(ibias)) / 10 Mohm to the 10 uA, 1.5 % at fast, and the tail sees a Vsd of 1.29 V against 0.53 V on its diode at L of 1 um. xp1 is now 1.6 % and xp2 1.4 % wider than their ratios, from the sizing targets, which centres both currents over the corners (39.5 to 40.4 uA and 238.7 to 241.8 uA in the pga_bias configuration).
+
+A pmos diode that was no diode
+   The first drawn pga_bias left xp2's drain on a net of its own, because its gate bar spanned only the gate and a single finger's drain strip lay outside it, so vbpo sat at 0 V and the output replica drew 4.8 mA. The Metal1 bar now runs out to the strip.
+
+Pass devices that extraction renumbers
+   The gain_change bench read the pass devices' overdrive from the model by their instance names, which an extracted tap no longer has. Replicas of xpass_n and xpass_p in the bench now see each tap's gate, tap and fb voltages through ideal copies, so the model gives the same overdrive. The pass devices' own wiring is held by the tap's LVS and by the tap bench, which measures break and make on the pass gates themselves.
+
+ngspice control loops over words
+   The range_top deck compared the loop word with ``if $point eq top`` and stopped with "vector middle is not available", because ngspice reads both sides of ``if`` as vectors. The loop now counts and sets the record's name inside it. The vcm_source deck lost its first operating point's vectors at the second ``op``, which starts a new plot, until it named them by their plot.
+
+Thick oxide notch at the clamp
+   The first drawing of the anti-saturation clamp failed TGO.e, 0.86 um, where its own thick-oxide rectangle stopped above the edge that the nmos PCells draw. The rectangle now reaches below the devices' own.
+
+Rule checks refused in a block's configuration
+   The own rule check on the drawn ladder, first placed in signoff/pga_ladder.toml as a command bench, was refused there, because a configuration of kind analog takes only commands that simulate its extraction. The rule check now runs in the models configuration over every drawn block.
+
+Drawing the level shifter
+   The first drawn pga_shift left xup's source open, because its Metal1 strip ran up beside the ntap's Metal1, which starts 1.3 um inside the well. A Metal1 jog now joins them. Moving xup to make room put its pSD 0.04 um from xinv_p's (pSD.b, 0.31 um), so it went back, and its drain's via pad, alone on a 0.3 um wide device, was under the least Metal1 area (M1.d) until it was grown.
