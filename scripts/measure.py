@@ -167,16 +167,25 @@ def worst_error_pct(results):
     return max(abs(error) for _, _, error in results)
 
 
+def window_samples(time, value, start, end):
+    window = (time >= start) & (time < end)
+    if window.sum() < 20:
+        raise ValueError(f"window {start:g} to {end:g} s has too few samples")
+    return time[window], value[window]
+
+
+def final_level(value):
+    """Mean of the last tenth of a window's samples."""
+    return value[-max(2, len(value) // 10):].mean()
+
+
 def settle_time(time, value, start, end, band):
     """Time from start until value stays within band of its final value before end.
 
     The final value is the mean of the last tenth of the window.
     """
-    window = (time >= start) & (time < end)
-    if window.sum() < 20:
-        raise ValueError(f"window {start:g} to {end:g} s has too few samples")
-    t, v = time[window], value[window]
-    final = v[-max(2, len(v) // 10):].mean()
+    t, v = window_samples(time, value, start, end)
+    final = final_level(v)
     outside = np.nonzero(np.abs(v - final) > band)[0]
     if len(outside) == 0:
         return 0.0, final
@@ -235,6 +244,38 @@ def step_settling(time, source, out, band, plateau=0.01):
         if name in results:
             raise ValueError(f"record has more than one {name} edge")
         results[name] = seconds
+    return results
+
+
+def step_gains(time, source, out, plateau=0.01):
+    """Output step over source step at each edge of the source, {'rise': gain, 'fall': gain}.
+
+    Each level is the mean of the last tenth of its plateau, the one before the
+    first edge running from the start of the record to where the source leaves it.
+    """
+    time = np.asarray(time, dtype=float)
+    source = np.asarray(source, dtype=float)
+    out = np.asarray(out, dtype=float)
+    windows = step_windows(time, source, plateau)
+
+    # Find where the source leaves its first plateau
+    tolerance = plateau * (source.max() - source.min())
+    first = time < windows[0][0]
+    still = np.nonzero(first & (np.abs(source - source[0]) <= tolerance))[0]
+    spans = [(time[0], time[still[-1]])] + [(edge, end) for edge, _, end in windows]
+
+    # Take each plateau's level, then the ratio of the steps
+    levels = []
+    for start, end in spans:
+        _, source_window = window_samples(time, source, start, end)
+        _, out_window = window_samples(time, out, start, end)
+        levels.append((final_level(source_window), final_level(out_window)))
+    results = {}
+    for (edge, direction, _), before, after in zip(windows, levels, levels[1:]):
+        name = "rise" if direction > 0 else "fall"
+        if name in results:
+            raise ValueError(f"record has more than one {name} edge")
+        results[name] = (after[1] - before[1]) / (after[0] - before[0])
     return results
 
 

@@ -121,6 +121,55 @@ def test_output_that_never_settles_fails():
         measure.step_settling(time, source, out, 1e-3)
 
 
+def gain_steps(rise_gain, fall_gain, first_direction=1, input_step=0.0625):
+    """A 5 ns input edge at 1 us and the opposite one at 3.5 us, the output a single pole behind."""
+    time = np.arange(0, 6e-6, 1e-9)
+    ramp = lambda t0: np.clip((time - t0) / 5e-9, 0, 1)  # noqa: E731
+    settle = lambda t0: 1 - np.exp(-np.clip(time - t0, 0, None) / 100e-9)  # noqa: E731
+    first_gain, second_gain = (rise_gain, fall_gain) if first_direction > 0 else (fall_gain, rise_gain)
+    source = 1.65 + first_direction * input_step * (ramp(1e-6) - ramp(3.5e-6) - 0.5)
+    out = 1.65 + first_direction * input_step * (first_gain * settle(1e-6) - second_gain * settle(3.5e-6)
+                                                 - 0.5 * first_gain)
+    return time, source, out
+
+
+def test_step_gains_of_a_gain_16_step():
+    results = measure.step_gains(*gain_steps(16, 16))
+    print(f"    rise {results['rise']:.4f}, fall {results['fall']:.4f}")
+    assert results["rise"] == pytest.approx(16, rel=1e-3)
+    assert results["fall"] == pytest.approx(16, rel=1e-3)
+
+
+def test_step_gains_keep_the_sign():
+    time, source, out = gain_steps(4, 4)
+    results = measure.step_gains(time, source, 2 * 1.65 - out)
+    print(f"    inverted output: {results}")
+    assert results["rise"] == pytest.approx(-4, rel=1e-3)
+    assert results["fall"] == pytest.approx(-4, rel=1e-3)
+
+
+@pytest.mark.parametrize("first_direction", [1, -1])
+def test_step_gains_keep_each_edge(first_direction):
+    results = measure.step_gains(*gain_steps(16, 15.5, first_direction))
+    print(f"    first direction {first_direction:+d}: {results}")
+    assert results["rise"] == pytest.approx(16, rel=1e-3)
+    assert results["fall"] == pytest.approx(15.5, rel=1e-3)
+
+
+def test_step_gains_need_both_edges():
+    time, source, out = gain_steps(16, 16)
+    keep = time < 3e-6
+    with pytest.raises(ValueError, match="1 input edges"):
+        measure.step_gains(time[keep], source[keep], out[keep])
+
+
+def test_step_gains_refuse_a_record_that_starts_on_an_edge():
+    time, source, out = gain_steps(16, 16)
+    keep = time >= 1.002e-6
+    with pytest.raises(ValueError, match="too few samples"):
+        measure.step_gains(time[keep], source[keep], out[keep])
+
+
 def test_wake_settling_from_the_pin_edge():
     time = np.arange(0, 10e-6, 1e-9)
     pd = np.where(time < 2e-6, 1.2, 0.0)
