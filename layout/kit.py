@@ -11,7 +11,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Activ": (1, 0), "pSD": (14, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "MIM": (36, 0), "PolyRes": (128, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
@@ -91,6 +91,21 @@ class Drawing:
         self.device(pcell, x1, y, w=f"{x2 - x1:.3f}u", l="1u")
         return y + 0.5
 
+    def poly_contact(self, x, y):
+        """A contact on poly at (x, y) under a Metal1 pad 0.26 by 0.4 um, which alone meets the least area."""
+        self.rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.rect("Metal1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
+
+    def poly_link(self, lower, lower_finger, upper, upper_finger):
+        """Join a finger of a lower device to one of an upper device in poly. Returns the link's centre x."""
+        left = max(lower.gates[lower_finger][0], upper.gates[upper_finger][0])
+        right = min(lower.gates[lower_finger][1], upper.gates[upper_finger][1])
+        if right - left < 0.3:
+            sys.exit(f"{self.name}: fingers overlap by {right - left:.2f} um, too little for a poly link")
+        self.rect("GatPoly", left, lower.y2, right, upper.y1)
+        return (left + right) / 2
+
     def shared_gate(self, first, last, side):
         """Join the gate straps of a row of devices in poly and Metal1."""
         y = first.gate_y(side)
@@ -163,6 +178,16 @@ class Device:
             draw.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         draw.hline("Metal1", x1, x2, y, 0.29)
         return y
+
+    def finger_contact(self, index, side, x=None):
+        """A contact on one finger past its Activ, at x or the finger's centre, for fingers on different nets. Returns (x, y)."""
+        left, right = self.gates[index]
+        x = (left + right) / 2 if x is None else x
+        y = self.gate_y(side)
+        edge = self.y2 if side == "above" else self.y1
+        self.drawing.rect("GatPoly", x - 0.15, min(edge, y - 0.15), x + 0.15, max(edge, y + 0.15))
+        self.drawing.poly_contact(x, y)
+        return x, y
 
     def extend(self, indices, y):
         """Carry the Metal1 of the given strips from the Activ edge to y."""
