@@ -76,15 +76,18 @@ top_y = avdd_y + 0.5 + TIE_INSET
 
 # Join the pass devices' sides in Metal2 bars, fb on the inner strips
 say("routing the pass gate")
-tap_x, fb_x = xpass_n.strip(0), xpass_n.strip(1)
+tap_x, fb_x = xpass_p.strip(6), xpass_n.strip(1)
 xpass_n.drain_bar([0, 2], PASS_N_Y + 1.0)
+hline("Metal2", xpass_n.strip(2), tap_x + 0.145, PASS_N_Y + 1.0)
 xpass_p.drain_bar(xpass_p.even(), PMOS_Y + 4.0)
 xpass_p.drain_bar(xpass_p.odd(), PMOS_Y + 1.0)
 rect("Metal2", fb_x - 0.145, NMOS_TOP - 2.4, fb_x + 0.145, NMOS_TOP - 0.6)
 for y in (NMOS_TOP - 2.2, NMOS_TOP - 0.8):
     via(1, fb_x, y)
 
-# Run tap down and fb up to the cell's edges on their own Metal3 wires
+# Run tap down and fb up to the cell's edges on their own Metal3 wires. They
+# stand apart to keep the coupling from an open tap into fb low, and fb crosses
+# no track of the driver.
 fb_via_y = NMOS_TOP - 1.5
 for x, y in ((tap_x, PASS_N_Y + 1.0), (tap_x, PMOS_Y + 4.0), (fb_x, fb_via_y), (fb_x, PMOS_Y + 1.0)):
     via(2, x, y)
