@@ -20,6 +20,16 @@ imake fb_make 0 20u
 cbreak fb_break 0 0.1p
 cmake fb_make 0 0.1p
 
+* one tap selected while another still is, which releases its select 20 ns later
+* The waiting tap must stay open until that release.
+vlate sel_late 0 pwl(0 0 1.02u 0 1.025u {vdd})
+xlate level fb_late sel_late sel_fall avdd avdd avdd avdd 0 pga_tap
+xwaiting level fb_wait sel_fall sel_late avdd avdd avdd avdd 0 pga_tap
+ilate fb_late 0 20u
+iwait fb_wait 0 20u
+clate fb_late 0 0.1p
+cwait fb_wait 0 0.1p
+
 .control
 set num_threads=1
 let failed = 0
@@ -62,6 +72,17 @@ if make_at < 999
   end
 else
   echo "tap_tb: error, make time not measured"
+  let failed = failed + 1
+end
+
+* wait of a tap selected while another still is
+let wait_at = 999
+meas tran wait_at when v(fb_wait)=$&near rise=1 td=1u
+if wait_at < 999
+  let tap_wait_ns = (wait_at - 1.025u)*1e9
+  echo "tap_wait_ns = $&tap_wait_ns"
+else
+  echo "tap_tb: error, wait not measured"
   let failed = failed + 1
 end
 echo "tap_tb: $&failed measurements failed"
