@@ -21,6 +21,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SEARCH_LINE = re.compile(rf"gain1_range: middle ({NUMBER}) V, spacing ({NUMBER}) V, "
                          rf"dc range ({NUMBER}) to ({NUMBER}) V, side ({NUMBER})$")
 SIDES = [(1, "high"), (-1, "low")]
+SWEEPS = ["range_down.txt", "range_up.txt"]
 
 
 def read_search(folder):
@@ -221,7 +222,7 @@ def measure_folder(folder, band, bound, report=None):
     folder = Path(folder)
     check_operating_point(folder)
     middle, spacing, low, high, sides = read_search(folder)
-    sweeps = read_sweeps(folder)
+    sweeps = read_sweeps(folder, SWEEPS)
     planned = planned_levels(middle, spacing, low, high, sides)
     unplanned = sorted(set(path.name for path in folder.glob("level_*.txt"))
                        - {level_record(folder, side, index).name for side, index, _ in planned})

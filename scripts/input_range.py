@@ -81,9 +81,9 @@ def follower_range(inp, vcm, out, band):
     }
 
 
-def read_sweeps(folder):
+def read_sweeps(folder, records=RECORDS):
     columns = {name: [] for name in COLUMNS}
-    for name in RECORDS:
+    for name in records:
         table = read_table(Path(folder) / name, COLUMNS, scale="v-sweep")
         for column in COLUMNS:
             columns[column].append(table[column])
