@@ -33,7 +33,10 @@ vsig sig 0 pwl(0 {vmid-0.5} 7u {vmid-0.5} 7.005u {vmid+0.5}
 
 .control
 set num_threads=1
-tran 5n 46u 0 20n
+
+* Hold the step to 10 ns, because at 20 ns the tt run stops at the change from
+* gain 16 to none set with a timestep too small.
+tran 5n 46u 0 10n
 linearize v(expected) v(sig) v(inp) v(vcm) v(out)
 set wr_singlescale
 set wr_vecnames

@@ -37,13 +37,13 @@ foreach point 0 1
   end
   alter vprobe ac=1
   alter iprobe ac=0
-  ac dec 1 10 100
+  ac dec 1 10 100k
   let v1 = v(fb_taps)
   let i1 = i(vprobe)
   set voltage_plot = $curplot
   alter vprobe ac=0
   alter iprobe ac=1
-  ac dec 1 10 100
+  ac dec 1 10 100k
   let v1r = real({$voltage_plot}.v1)
   let v1i = imag({$voltage_plot}.v1)
   let i1r = real({$voltage_plot}.i1)

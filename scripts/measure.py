@@ -367,6 +367,9 @@ def report_recover(arguments):
     print(f"recover_us = {seconds * 1e6:.4f}")
 
 
+TOP_FREQUENCY = 100e3
+
+
 def low_frequency_db(frequency, loop, highest=1e3):
     """Loop gain in dB at the lowest frequency of the record, which must lie below highest."""
     if frequency[0] > highest:
@@ -377,13 +380,33 @@ def low_frequency_db(frequency, loop, highest=1e3):
     return 20 * math.log10(magnitude)
 
 
+def loop_db_at(frequency, loop, target):
+    """Loop gain in dB at one frequency of the record."""
+    index = int(np.argmin(np.abs(np.log(frequency / target))))
+    if abs(frequency[index] / target - 1) > 0.01:
+        raise ValueError(f"record has no point at {target:g} Hz")
+    magnitude = abs(loop[index])
+    if magnitude <= 1:
+        raise ValueError(f"loop gain of {magnitude:.3g} at {target:g} Hz, the loop is open or broken")
+    return 20 * math.log10(magnitude)
+
+
 def report_top(arguments):
     folder = run_folder() if arguments.record is None else Path(arguments.record)
-    gains = {point: low_frequency_db(*read_tian(folder / f"range_top_{point}.txt")) for point in ("middle", "top")}
+    records = {point: read_tian(folder / f"range_top_{point}.txt") for point in ("middle", "top")}
+
+    # DC loop gain, which the output stage lowers near avdd as well
+    gains = {point: low_frequency_db(*record) for point, record in records.items()}
     print(f"range_top: loop gain {gains['middle']:.2f} dB at vcm, {gains['top']:.2f} dB at the top")
     print(f"a0_vcm_db = {gains['middle']:.3f}")
     print(f"a0_top_db = {gains['top']:.3f}")
     print(f"a0_drop_db = {gains['middle'] - gains['top']:.4f}")
+
+    # Loop gain above the dominant pole, gm1 / (2 pi f Cc), which follows the pair's current alone
+    above = {point: loop_db_at(*record, TOP_FREQUENCY) for point, record in records.items()}
+    print(f"range_top: loop gain at {TOP_FREQUENCY / 1e3:g} kHz {above['middle']:.2f} dB at vcm, "
+          f"{above['top']:.2f} dB at the top")
+    print(f"loop_drop_100k_db = {above['middle'] - above['top']:.4f}")
 
 
 def report_loop(arguments):

@@ -491,3 +491,49 @@ def test_script_prints_the_recovery(tmp_path):
 def test_script_fails_without_a_recovery_record(tmp_path):
     result = run_script(tmp_path, "recover")
     assert result.returncode != 0
+
+
+def write_loop(path, frequency, loop):
+    # With no current injection the Tian formula reduces to T = v1 / (1 - v1).
+    v1 = loop / (1 + loop)
+    zeros = np.zeros_like(frequency)
+    write_table(path, ["frequency", "v1r", "v1i", "i1r", "i1i", "v2r", "v2i", "i2r", "i2i"],
+                [frequency, v1.real, v1.imag, zeros, zeros, zeros, zeros, zeros, zeros])
+
+
+def top_loop(unity, low):
+    """A dominant-pole loop at the decades that the range_top deck sweeps."""
+    frequency = np.logspace(1, 5, 5)
+    return frequency, low / (1 + 2j * math.pi * frequency / (2 * math.pi * unity / low))
+
+
+def top_figures(tmp_path, middle, top):
+    write_loop(tmp_path / "range_top_middle.txt", *top_loop(*middle))
+    write_loop(tmp_path / "range_top_top.txt", *top_loop(*top))
+    result = run_script(tmp_path, "top")
+    assert result.returncode == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+
+
+def test_starved_pair_lowers_the_loop_above_the_pole(tmp_path):
+    figures = top_figures(tmp_path, (12e6, 1.6e4), (1.2e6, 1.2e4))
+    print(f"    figures {figures}")
+    assert figures["loop_drop_100k_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["a0_drop_db"] == pytest.approx(20 * math.log10(1.6 / 1.2), abs=0.05)
+
+
+def test_output_stage_lowers_only_the_dc_gain(tmp_path):
+    figures = top_figures(tmp_path, (12e6, 1.6e4), (12e6, 1.2e4))
+    print(f"    figures {figures}")
+    assert figures["loop_drop_100k_db"] == pytest.approx(0.0, abs=0.05)
+    assert figures["a0_drop_db"] == pytest.approx(2.5, abs=0.05)
+
+
+def test_top_needs_the_100k_point(tmp_path):
+    frequency, loop = top_loop(12e6, 1.6e4)
+    for name in ("middle", "top"):
+        write_loop(tmp_path / f"range_top_{name}.txt", frequency[:3], loop[:3])
+    result = run_script(tmp_path, "top")
+    assert result.returncode != 0
+    assert "100000 Hz" in result.stderr
