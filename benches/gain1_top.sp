@@ -17,6 +17,10 @@ vl3 logic3 0 0
 vl4 logic4 0 0
 vlpd logicpd 0 0
 vsig sig 0 {vmid}
+
+* Start the output at mid-rail, because at slow, cold, the schematic's operating
+* point fails gmin and source stepping without it.
+.nodeset v(out)={vmid}
 .csparam rail={vdd}
 .csparam middle={vmid}
 
