@@ -110,3 +110,15 @@ Rule checks refused in a block's configuration
 
 Drawing the level shifter
    The first drawn pga_shift left xup's source open, because its Metal1 strip ran up beside the ntap's Metal1, which starts 1.3 um inside the well. A Metal1 jog now joins them. Moving xup to make room put its pSD 0.04 um from xinv_p's (pSD.b, 0.31 um), so it went back, and its drain's via pad, alone on a 0.3 um wide device, was under the least Metal1 area (M1.d) until it was grown.
+
+Drawn tap fault that no row saw
+   The planted fault that wires the pmos pass device's gate to sel_b, redrawn in the tap's layout and schematic alike, passed every row. gain_bbm reads the pass devices through replicas driven from gate_n and gate_p, and the fault leaves gate_p as designed. tap_tb switched both selects at the same instant, where the faulty pmos turns on about when the other tap's gate opens (3.6 ns of margin at tt, against 10.3 ns without the fault). A third case in tap_tb now selects a tap 20 ns before the other tap's select rises, and the tap_wait row requires the tap to stay open until that release. It reads 8.1 ns at tt and -19.3 ns with the fault (``signoff sim signoff/apatite_gain.toml tap_tb --corner tt``).
+
+func stopped at a gain change
+   With every leaf extracted, the func bench at tt stopped with "timestep too small" at 34 us, the change from gain 16 to no pin set, with ngspice's trouble on the enable net of the logic. The same deck at a maximum step of 10 ns instead of 20 ns runs, and gives the same gain errors to 0.0001 % (0.1153 % at gain 16). The bench now holds its step to 10 ns. The cause inside the step control was not found.
+
+Gain-1 top judged by the DC loop gain
+   The first range_top rows compared the loop gain at 10 Hz at the stated top with that at vcm. At fast the DC gain fell by 2.73 dB at 2.94 V, where the tail still carried 96 % of its current. The output device xm6 sits 0.66 V below avdd there, and its output conductance rises from 1.5 to 10.9 uS (schematic operating point), which lowers the second stage's gain. The rows now compare the loop gain at 100 kHz, above the dominant pole, where it is gm1 / (2 pi f Cc) and follows the pair's current alone. At slow it falls by 0.24 dB at the stated 2.11 V, 17.4 dB at 2.30 V and 58.5 dB at 2.45 V (``signoff sim signoff/apatite_gain.toml range_top --corner slow --at top=2.11,2.30,2.45``), so a starved tail still fails it. The DC figure is printed beside it as a stretch row.
+
+Operating point of the schematic at slow
+   After the clamp was added, the gain1_top deck at slow on the schematic failed gmin and source stepping and fell back to a transient operating point, which the post script refuses. A nodeset of the output at mid-rail lets source stepping converge.
