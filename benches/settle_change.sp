@@ -6,9 +6,9 @@ gain change settling testbench, into each gain from every other gain
 * gains before and after the change, and the output level above vcm after it
 * at 90 % of a 2 Vpp peak
 * Gain 1 is driven to vcm + 0.5 V, the swing of the model's THD sweep at gain 1.
-* The gain-1 range record ends its usable range at vcm + 0.7 V at slow, vcm + 1.0 V
-* at tt and vcm + 1.35 V at fast, so vcm + 0.5 V is the lower level at every
-* corner, while vcm + 0.9 V lies beyond the usable range at slow.
+* The stated top of the gain-1 range lies at vcm + 0.61 V at slow, vcm + 0.86 V
+* at tt and vcm + 1.14 V at fast, so vcm + 0.5 V lies inside it at every corner,
+* while vcm + 0.9 V lies beyond it at slow and tt.
 .param from=16
 .param to=1
 .param level=0.9
