@@ -6,12 +6,18 @@
 module apatite_gain_va(avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain1, gain2, gain3, gain4, pd);
     inout avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain1, gain2, gain3, gain4, pd;
     electrical avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain1, gain2, gain3, gain4, pd;
-    electrical dominant, second, wake;
+    electrical dominant, second, wake, thevenin, sense;
 
     // open loop
     parameter real a0 = 1e4 from (1:inf);
     parameter real gbw = 10e6 from (0:inf);
     parameter real p2 = 30e6 from (0:inf);
+
+    // feedback network
+    // rladder is the ladder from out to vcm and cfb the capacitance at the inverting input,
+    // so the pole at gain G lies at 1 / (2 pi rladder (1/G) (1 - 1/G) cfb).
+    parameter real rladder = 32e3 from (0:inf);
+    parameter real cfb = 0 from [0:inf);
 
     // Third-order term of the error voltage against the output swing vo = out - vcm,
     // as the DC extraction fits it: ve = (vo + a3 vo^3) / a0, a3 in 1/V^2.
@@ -40,7 +46,7 @@ module apatite_gain_va(avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain
     parameter real rbias = 100e3 from (0:inf);
 
     real wu, wp2, half, vo, hi, lo, ve, knee, drive, awake, enable, swing, stage;
-    real b0, b1, b2, b3, b4, beta;
+    real b0, b1, b2, b3, b4, beta, rfb;
 
     analog function real softplus;
         input x;
@@ -89,10 +95,20 @@ module apatite_gain_va(avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain
              + (1 - b0) * (1 - b1) * (1 - b2) * (1 - b3) * b4 / 16
              + (1 - b0) * (1 - b1) * (1 - b2) * (1 - b3) * (1 - b4);
 
+        // Feedback pole at the inverting input
+        // The tap's Thevenin resistance is a voltage-form branch, so it can be zero at gain 1
+        // and cfb keeps its charge when the gain changes. A time constant multiplying ddt()
+        // makes OpenVAF add the derivative as an unknown, and the THD deck's trap run then
+        // stops with a timestep too small.
+        rfb = rladder * beta * (1 - beta);
+        V(thevenin) <+ beta * V(out, vcm);
+        V(thevenin, sense) <+ rfb * I(thevenin, sense);
+        I(sense) <+ ddt(cfb * V(sense));
+
         // Error voltage with the cubic term
         // The output stage's cubic is part of the DC cubic a3, so only the rest of a3 is placed here.
         vo = V(second);
-        ve = V(inp, vcm) - beta * V(out, vcm) - (a3 - a3_out) * vo * vo * vo / a0;
+        ve = V(inp, vcm) - V(sense) - (a3 - a3_out) * vo * vo * vo / a0;
 
         // Slew limit on the current into the compensation node
         knee = (ve >= 0) ? slew_rise / wu : slew_fall / wu;

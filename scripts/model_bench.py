@@ -16,6 +16,7 @@ from record import read_table
 ROOT = Path.cwd()
 BAND = 1e-3
 STEP_GAIN = 4
+FIT_GAINS = (2, 4)
 COMPARED_GAINS = (2, 4, 16)
 CHECKED_GAINS = (1, 8)
 OUTPUT_STEP = 1.0
@@ -92,51 +93,6 @@ cref bref ibias 1p
 """
 
 
-def loop_deck(settings):
-    return block_header(settings, "model bench, gain-4 loop of pga_amp with pga_bias and the ladder") + BLOCK_REFERENCES + """ven en 0 {vdd}
-venb en_b 0 0
-vvcm vcm_src 0 {vdd/2}
-rvcm vcm_src vcm 50
-cvcm vcm 0 2p
-
-* Take the input from the source, not the vcm pin, or the ladder current closes a second loop.
-rinp vcm_src inp 1k
-
-* amplifier with its bias, ladder and load
-xbias ibias vbp vbpo en en_b avdd 0 pga_bias
-xamp inp fb out vbp vbpo en_b avdd 0 pga_amp
-xlad out t2 t4 t8 t16 vcm 0 pga_ladder
-cload out 0 5p
-xwout out 0 cparasitic c=80f
-
-* loop probe between the gain-4 tap and the inverting input
-vi t4 fb dc 0 ac 1
-ii 0 t4 dc 0 ac 0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac dec 20 1 1g
-let v1 = v(t4)
-let i1 = i(vi)
-alter vi ac=0
-alter ii ac=1
-ac dec 20 1 1g
-let v1r = real(ac1.v1)
-let v1i = imag(ac1.v1)
-let i1r = real(ac1.i1)
-let i1i = imag(ac1.i1)
-let v2r = real(v(t4))
-let v2i = imag(v(t4))
-let i2r = real(i(vi))
-let i2i = imag(i(vi))
-wrdata model_loop.txt v1r v1i i1r i1i v2r v2i i2r i2i
-.endc
-.end
-"""
-
-
 def gain4_deck(settings):
     vmid = settings["vdd"] / 2
     low, high = vmid - 0.5, vmid + 0.5
@@ -182,13 +138,13 @@ wrdata model_tran.txt v(sig) v(out) v(en) iavdd
 """
 
 
-def macro_deck(settings, bench, record, model_card=None, model_record=None):
+def macro_deck(settings, bench, record, model_card=None, model_record=None, subcircuit="apatite_gain"):
     """A deck of benches/ with the corner's includes, or with the model in place of the macro."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, body = text.split("\n", 1)
-    instance = re.compile(r"^xdut (.*) apatite_gain$", re.MULTILINE)
+    instance = re.compile(rf"^xdut (.*) {re.escape(subcircuit)}$", re.MULTILINE)
     if len(instance.findall(body)) != 1 or body.count(f"wrdata {record}") != 1:
-        raise BenchError(f"benches/{bench}.sp no longer has one xdut line and one {record}")
+        raise BenchError(f"benches/{bench}.sp no longer has one xdut line of {subcircuit} and one {record}")
     includes = f".include {settings['SIGNOFF_HEADER']}\n.include {settings['cells']}\n"
     if model_card is None:
         includes += f".include {settings['SIGNOFF_NETLIST']}\n"
@@ -197,6 +153,14 @@ def macro_deck(settings, bench, record, model_card=None, model_record=None):
     body = instance.sub(lambda match: f"ndut {match.group(1)} {MODEL_NAME}\n{model_card}", body)
     body = body.replace(f"wrdata {record}", f"wrdata {model_record}")
     return f"{title}, Verilog-A model\n{includes}{body}"
+
+
+def loop_deck(settings):
+    """benches/loop.sp on the transistors, swept at FIT_GAINS only."""
+    text = macro_deck(settings, "loop", "loop_g{$gain}.txt", subcircuit="apatite_gain_split")
+    gains = " ".join(str(gain) for gain in FIT_GAINS)
+    return replace_once(text, r"^foreach gain [\d ]+$", f"foreach gain {gains}", "foreach loops over the gains",
+                        "loop")
 
 
 def step_deck(settings, model_card=None):
@@ -208,10 +172,10 @@ def step_record(gain, model=False):
     return f"model_{name}" if model else name
 
 
-def replace_once(text, pattern, replacement, what):
+def replace_once(text, pattern, replacement, what, bench="step"):
     text, count = re.subn(pattern, lambda match: match.expand(replacement), text, flags=re.MULTILINE)
     if count != 1:
-        raise BenchError(f"benches/step.sp has {count} {what}, the bench edits one")
+        raise BenchError(f"benches/{bench}.sp has {count} {what}, the bench edits one")
     return text
 
 
@@ -276,11 +240,23 @@ def write_step(path, time, out, source, gain):
 def extract(folder, vdd):
     parameters = {}
 
-    # Gain-4 loop
-    frequency, loop = read_tian(folder / "model_loop.txt")
-    a0_loop, gbw, p2 = model_params.loop_fit(frequency, loop, STEP_GAIN)
-    parameters.update(gbw=gbw, p2=p2)
-    print(f"model: gain-4 loop {20 * np.log10(a0_loop):.2f} dB, GBW {gbw / 1e6:.3f} MHz, p2 {p2 / 1e6:.3f} MHz")
+    # Loops of the macro at the fitted gains
+    gains = " and ".join(f"gain-{gain}" for gain in FIT_GAINS)
+    loops = {gain: read_tian(folder / f"loop_g{gain}.txt") for gain in FIT_GAINS}
+    try:
+        points = {gain: model_params.loop_crossover(*loop) for gain, loop in loops.items()}
+        fit = model_params.pole_fit(points, model_params.LADDER_OHMS)
+    except ValueError as problem:
+        raise BenchError(f"the {gains} loops of the macro fit no second pole and cfb: {problem}") from problem
+    for gain, (crossover, excess) in points.items():
+        print(f"model: gain-{gain} loop of the macro crosses over at {crossover / 1e6:.3f} MHz, "
+              f"{np.degrees(excess):.2f} deg past 90")
+    parameters.update(fit, rladder=model_params.LADDER_OHMS)
+    print(f"model: GBW {fit['gbw'] / 1e6:.3f} MHz, p2 {fit['p2'] / 1e6:.3f} MHz, cfb {fit['cfb'] * 1e12:.4f} pF "
+          f"on a {model_params.LADDER_OHMS / 1e3:g} kohm ladder")
+    a0_loop = STEP_GAIN * model_params.low_frequency_gain(*loops[STEP_GAIN])
+    print(f"model: open-loop gain {20 * np.log10(a0_loop):.2f} dB from the macro's gain-4 loop at its lowest frequency "
+          "(a0_loop_db)")
 
     # DC transfer at gain 4
     table = read_table(folder / "model_dc.txt", ["ve", "vo", "v(out)", "v(inp)"], scale="v-sweep")
@@ -408,8 +384,8 @@ def main():
         corner = settings["SIGNOFF_CORNER"]
         print(f"model: corner {corner}, avdd {settings['vdd']:g} V")
 
-        # Simulate the blocks
-        run_deck(folder, "model_loop", loop_deck(settings), ["model_loop.txt"])
+        # Simulate the macro's loops and the gain-4 blocks
+        run_deck(folder, "model_loop", loop_deck(settings), [f"loop_g{gain}.txt" for gain in FIT_GAINS])
         run_deck(folder, "model_gain4", gain4_deck(settings), ["model_dc.txt", "model_tran.txt"])
         parameters, a0_loop = extract(folder, settings["vdd"])
 
@@ -430,6 +406,7 @@ def main():
         "a0_loop_db": 20 * np.log10(a0_loop),
         "gbw_mhz": parameters["gbw"] / 1e6,
         "p2_mhz": parameters["p2"] / 1e6,
+        "cfb_pf": parameters["cfb"] * 1e12,
         "a3_per_v2": parameters["a3"],
         "a2_out_per_v": parameters["a2_out"],
         "a3_out_per_v2": parameters["a3_out"],

@@ -7,44 +7,138 @@ from pathlib import Path
 import numpy as np
 
 import thd
-from measure import crossings, first_crossing, step_settling  # noqa: F401
+from measure import crossings, step_settling  # noqa: F401
 
-PARAMETER_NAMES = ("a0", "gbw", "p2", "a3", "a2_out", "a3_out", "slew_rise", "slew_fall", "swing_low", "swing_high",
-                   "tau_wake")
+PARAMETER_NAMES = ("a0", "gbw", "p2", "rladder", "cfb", "a3", "a2_out", "a3_out", "slew_rise", "slew_fall", "swing_low",
+                   "swing_high", "tau_wake")
 OUTPUT_STAGE_ORDERS = (2, 3)
+# pga_ladder has 16 units of 2 kohm, and the model's rladder defaults to the same
+LADDER_OHMS = 32e3
 
 
-def loop_fit(frequency, loop, gain):
-    """DC gain, gain-bandwidth and second pole from the loop gain at a closed-loop gain.
+def feedback_resistance(gain, ladder=LADDER_OHMS):
+    """Thevenin resistance of the ladder at the tap of a closed-loop gain."""
+    beta = 1 / gain
+    return ladder * beta * (1 - beta)
 
-    The open loop is taken as A = gain T, and the two-pole fit passes through
-    the loop crossover fc and its phase, so p2 = fc / tan(excess phase past
-    90 deg) and GBW = gain fc sqrt(1 + (fc/p2)^2). p2 then holds the feedback
-    network's own pole at that gain as well.
-    """
+
+def checked_loop(frequency, loop):
+    """The record as arrays, after checks that it is a negative loop swept from below its dominant pole."""
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     if len(frequency) < 10 or np.any(np.diff(frequency) <= 0):
         raise ValueError("loop record needs rising frequencies")
-
-    # Check the low end
     if loop[0].real <= 0:
         raise ValueError("loop gain is not positive at the lowest frequency, the feedback is not negative")
-    if abs(np.angle(loop[0], deg=True)) > 5:
+    if abs(np.angle(loop[0], deg=True)) > 45:
         raise ValueError(f"loop phase is {np.angle(loop[0], deg=True):.1f} deg at {frequency[0]:g} Hz, "
                          "the sweep starts above the dominant pole")
+    return frequency, loop
+
+
+def loop_crossover(frequency, loop):
+    """Crossover frequency of a loop gain and its phase lag there past the dominant pole's, in radians.
+
+    Magnitude and phase are interpolated by cubics in log frequency through
+    the two points on either side of the crossover, because linear
+    interpolation at 20 points a decade misplaces the phase by some 0.02 deg,
+    which moves the fitted cfb by a few percent. The dominant pole is placed
+    from the phase at the lowest frequency.
+    """
+    frequency, loop = checked_loop(frequency, loop)
+
+    # Place the dominant pole
+    lag = -float(np.angle(loop[0]))
+    if not lag > 0:
+        raise ValueError(f"loop gain has no phase lag at {frequency[0]:g} Hz")
+    dominant = frequency[0] / math.tan(lag)
 
     # Interpolate the crossover
-    crossover = first_crossing(frequency, np.abs(loop), 1.0)
-    phase = np.unwrap(np.angle(loop))
-    phase_at_crossover = float(np.interp(math.log(crossover), np.log(frequency), phase))
-    excess = -phase_at_crossover - math.pi / 2
+    magnitude = np.log(np.abs(loop))
+    below = np.nonzero(magnitude <= 0)[0]
+    if len(below) == 0 or below[0] < 2 or below[0] + 2 > len(frequency):
+        raise ValueError("loop gain crosses unity too near an end of the sweep")
+    window = slice(below[0] - 2, below[0] + 2)
+    points = np.log(frequency[window])
+    level = np.polynomial.Polynomial.fit(points, magnitude[window], 3)
+    phase = np.polynomial.Polynomial.fit(points, np.unwrap(np.angle(loop))[window], 3)
+    lower, upper = points[1], points[2]
+    for _ in range(100):
+        middle = (lower + upper) / 2
+        if level(middle) > 0:
+            lower = middle
+        else:
+            upper = middle
+    crossover = math.exp((lower + upper) / 2)
+    phase_at_crossover = float(phase(math.log(crossover)))
+    excess = -phase_at_crossover - math.pi / 2 + math.atan(dominant / crossover)
     if not 0 < excess < math.pi / 2:
         raise ValueError(f"phase of {math.degrees(phase_at_crossover):.1f} deg at the crossover "
                          "fits no two-pole response")
-    p2 = crossover / math.tan(excess)
-    gbw = gain * crossover * math.sqrt(1 + (crossover / p2) ** 2)
-    return gain * abs(loop[0]), gbw, p2
+    return crossover, excess
+
+
+def low_frequency_gain(frequency, loop):
+    """Loop gain at DC from the lowest point of the record.
+
+    The lowest point may lie near the dominant pole, so its magnitude is
+    divided by the cosine of its phase, as a single pole gives.
+    """
+    _, loop = checked_loop(frequency, loop)
+    return abs(loop[0]) / math.cos(np.angle(loop[0]))
+
+
+def pole_fit(points, ladder=LADDER_OHMS, iterations=200):
+    """Gain-bandwidth, second pole and capacitance at the inverting input from two loop crossovers.
+
+    points maps two closed-loop gains to (crossover, excess phase). At each
+    crossover fc the excess phase is atan(fc/p2) + atan(2 pi fc R cfb), with R
+    the ladder's resistance at that gain's tap. For each cfb the higher gain
+    gives p2, and cfb is bisected until the lower gain's equation holds too.
+    That equation is concave in the feedback pole's share of the higher
+    gain's phase and ends above where it starts, so it has one root at most
+    between no feedback pole and p2 at infinity. GBW then puts the higher
+    gain's loop at unity at its crossover.
+    """
+    if len(points) != 2:
+        raise ValueError(f"the fit needs loops at two gains, not {len(points)}")
+    low, high = sorted(points)
+    low_crossover, low_excess = points[low]
+    high_crossover, high_excess = points[high]
+    if not low_crossover > high_crossover:
+        raise ValueError(f"the gain-{low} loop crosses over at {low_crossover / 1e6:.3f} MHz, "
+                         f"not above the gain-{high} loop's {high_crossover / 1e6:.3f} MHz")
+    low_rate = 2 * math.pi * low_crossover * feedback_resistance(low, ladder)
+    high_rate = 2 * math.pi * high_crossover * feedback_resistance(high, ladder)
+
+    def second_pole(cfb):
+        return high_crossover / math.tan(high_excess - math.atan(high_rate * cfb))
+
+    def residual(cfb):
+        return math.atan(low_crossover / second_pole(cfb)) + math.atan(low_rate * cfb) - low_excess
+
+    # Bracket cfb between no feedback pole and a feedback pole with all of the higher gain's phase
+    lower, upper = 0.0, math.tan(high_excess) / high_rate
+    if residual(lower) > 0:
+        raise ValueError(f"the gain-{low} loop has {math.degrees(low_excess):.2f} deg past 90 at its crossover, "
+                         "less than the second pole alone gives, so the feedback pole would need a negative cfb")
+    if math.atan(low_rate * upper) - low_excess <= 0:
+        raise ValueError(f"the gain-{low} loop has {math.degrees(low_excess):.2f} deg past 90 at its crossover, "
+                         "more than the feedback pole can give with p2 at infinity")
+
+    # Bisect on cfb
+    for _ in range(iterations):
+        middle = (lower + upper) / 2
+        if residual(middle) > 0:
+            upper = middle
+        else:
+            lower = middle
+        if upper - lower <= 1e-12 * upper:
+            break
+    cfb = (lower + upper) / 2
+    p2 = second_pole(cfb)
+    gbw = high * high_crossover * math.hypot(1, high_crossover / p2) * math.hypot(1, high_rate * cfb)
+    return {"gbw": gbw, "p2": p2, "cfb": cfb}
 
 
 def cubic_fit(error, swing, span=1.0, minimum_points=9):

@@ -54,6 +54,71 @@ def test_bench_fails_without_its_environment(project_root, monkeypatch, capsys):
     assert "not set" in output.err
 
 
+# Loops of the macro
+
+def test_loop_deck_sweeps_the_fitted_gains_on_the_transistors(project_root, tmp_path):
+    deck = model_bench.loop_deck(settings(tmp_path))
+    print("  " + "\n  ".join(line for line in deck.splitlines() if line.startswith(("xdut", "foreach", "wrdata"))))
+    assert deck.splitlines()[0] == "loop gain testbench, Tian probe at the inverting input, transistors"
+    assert "netlist.spice" in deck and "stdcells.spice" in deck
+    assert re.search(r"^xdut .* fb_taps fb_amp apatite_gain_split$", deck, re.MULTILINE)
+    assert re.findall(r"^foreach .*$", deck, re.MULTILINE) == ["foreach gain 2 4"]
+    assert "wrdata loop_g{$gain}.txt" in deck
+
+
+def test_loop_deck_refuses_a_bench_without_its_gain_loop(project_root, monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    (tmp_path / "benches" / "loop.sp").write_text(re.sub(r"^foreach .*$", "", text, flags=re.MULTILINE))
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    with pytest.raises(model_bench.BenchError, match="0 foreach"):
+        model_bench.loop_deck(settings(tmp_path))
+
+
+def test_loop_deck_refuses_a_bench_on_the_whole_macro(project_root, monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    (tmp_path / "benches" / "loop.sp").write_text(text.replace(" fb_taps fb_amp apatite_gain_split", " apatite_gain"))
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    with pytest.raises(model_bench.BenchError, match="apatite_gain_split"):
+        model_bench.loop_deck(settings(tmp_path))
+
+
+def write_loop_record(path, gain, p2, cfb, a0=1.4e4, gbw=12.8e6):
+    """A Tian record whose loop gain has the dominant pole, p2 and the pole at the inverting input."""
+    frequency = np.logspace(2, 9, 141)
+    s = 2j * math.pi * frequency
+    ladder = 32e3 / gain * (1 - 1 / gain)
+    loop = a0 / gain / ((1 + s * a0 / (2 * math.pi * gbw)) * (1 + s / (2 * math.pi * p2)) * (1 + s * ladder * cfb))
+
+    # With no current in either injection the probe reads T from v1 alone
+    v1 = loop / (loop + 1)
+    zero = np.zeros_like(frequency)
+    columns = [v1.real, v1.imag, zero, zero, zero, zero, zero, zero]
+    lines = [" frequency v1r v1i i1r i1i v2r v2i i2r i2i"]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(frequency, *columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_extract_fits_the_macro_loops(tmp_path, capsys):
+    write_loop_record(tmp_path / "loop_g2.txt", 2, 21e6, 0.4e-12)
+    write_loop_record(tmp_path / "loop_g4.txt", 4, 21e6, 0.4e-12)
+
+    # The DC record is left out, so the extraction stops after the loops
+    with pytest.raises(FileNotFoundError, match="model_dc.txt"):
+        model_bench.extract(tmp_path, 3.3)
+    output = capsys.readouterr().out
+    print(output)
+    assert "GBW 12.800 MHz, p2 21.000 MHz, cfb 0.4000 pF" in output
+
+
+def test_extract_fails_on_loops_that_no_poles_fit(tmp_path):
+    write_loop_record(tmp_path / "loop_g2.txt", 2, 60e6, 0)
+    write_loop_record(tmp_path / "loop_g4.txt", 4, 20e6, 0)
+    with pytest.raises(model_bench.BenchError, match="fit no second pole and cfb"):
+        model_bench.extract(tmp_path, 3.3)
+
+
 # Steps at other gains
 
 def write_step_record(path, gain, input_step=0.0625):

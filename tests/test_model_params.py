@@ -17,41 +17,79 @@ from record import read_table  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 
 
-def two_pole_loop(frequency, a0, gbw, p2, gain):
+def macro_loop(frequency, gain, a0=1.4e4, gbw=12.8e6, p2=21e6, cfb=0.4e-12):
+    """Loop gain with the dominant pole, p2 and the ladder's pole at the inverting input."""
     s = 2j * math.pi * frequency
     dominant = 2 * math.pi * gbw / a0
-    return a0 / gain / ((1 + s / dominant) * (1 + s / (2 * math.pi * p2)))
+    feedback = model_params.feedback_resistance(gain) * cfb
+    return a0 / gain / ((1 + s / dominant) * (1 + s / (2 * math.pi * p2)) * (1 + s * feedback))
 
 
-FREQUENCY = np.logspace(0, 9, 181)
+# The loop bench's sweep, 20 points a decade from 100 Hz
+FREQUENCY = np.logspace(2, 9, 141)
+
+
+def fit(loops):
+    points = {gain: model_params.loop_crossover(FREQUENCY, loop) for gain, loop in loops.items()}
+    return model_params.pole_fit(points)
 
 
 # Loop fit
 
-@pytest.mark.parametrize("gbw, p2", [(12e6, 18e6), (6e6, 40e6)])
-def test_loop_fit_recovers_two_poles(gbw, p2):
-    a0, fitted_gbw, fitted_p2 = model_params.loop_fit(FREQUENCY, two_pole_loop(FREQUENCY, 1.4e4, gbw, p2, 4), 4)
-    print(f"  gbw {fitted_gbw / 1e6:.3f} MHz, p2 {fitted_p2 / 1e6:.3f} MHz, a0 {a0:.1f}")
-    assert fitted_gbw == pytest.approx(gbw, rel=0.01)
-    assert fitted_p2 == pytest.approx(p2, rel=0.02)
-    assert a0 == pytest.approx(1.4e4, rel=0.01)
+def test_feedback_resistance_of_the_taps():
+    assert model_params.feedback_resistance(2) == pytest.approx(8e3)
+    assert model_params.feedback_resistance(4) == pytest.approx(6e3)
+    assert model_params.feedback_resistance(1) == 0
 
 
-def test_loop_fit_scales_by_the_closed_loop_gain():
-    loop = two_pole_loop(FREQUENCY, 1e4, 10e6, 30e6, 4)
-    _, at_four, _ = model_params.loop_fit(FREQUENCY, loop, 4)
-    _, at_two, _ = model_params.loop_fit(FREQUENCY, loop, 2)
-    assert at_four == pytest.approx(2 * at_two, rel=1e-9)
+@pytest.mark.parametrize("gbw, p2, cfb", [(12.8e6, 21e6, 0.4e-12), (10e6, 40e6, 0.8e-12), (13e6, 18e6, 0.1e-12)])
+def test_pole_fit_recovers_both_poles(gbw, p2, cfb):
+    found = fit({gain: macro_loop(FREQUENCY, gain, gbw=gbw, p2=p2, cfb=cfb) for gain in (2, 4)})
+    print(f"  gbw {found['gbw'] / 1e6:.3f} MHz, p2 {found['p2'] / 1e6:.3f} MHz, cfb {found['cfb'] * 1e12:.4f} pF")
+    assert found["gbw"] == pytest.approx(gbw, rel=1e-3)
+    assert found["p2"] == pytest.approx(p2, rel=1e-3)
+    assert found["cfb"] == pytest.approx(cfb, rel=1e-3)
 
 
-def test_loop_fit_refuses_positive_feedback():
+def test_pole_fit_takes_the_gains_in_any_order():
+    loops = {gain: macro_loop(FREQUENCY, gain) for gain in (4, 2)}
+    assert fit(loops) == pytest.approx(fit(dict(reversed(loops.items()))))
+
+
+def test_pole_fit_refuses_a_gain_2_loop_with_too_little_phase():
+    # The gain-2 loop's own p2 lies far above the gain-4 loop's
+    loops = {2: macro_loop(FREQUENCY, 2, p2=60e6, cfb=0), 4: macro_loop(FREQUENCY, 4, p2=20e6, cfb=0)}
+    with pytest.raises(ValueError, match="negative cfb"):
+        fit(loops)
+
+
+def test_pole_fit_refuses_a_gain_2_loop_with_too_much_phase():
+    loops = {2: macro_loop(FREQUENCY, 2, p2=6e6, cfb=0.4e-12), 4: macro_loop(FREQUENCY, 4, p2=60e6, cfb=0)}
+    with pytest.raises(ValueError, match="p2 at infinity"):
+        fit(loops)
+
+
+def test_pole_fit_needs_two_gains():
+    with pytest.raises(ValueError, match="two gains"):
+        fit({4: macro_loop(FREQUENCY, 4)})
+
+
+def test_loop_crossover_refuses_positive_feedback():
     with pytest.raises(ValueError, match="not negative"):
-        model_params.loop_fit(FREQUENCY, -two_pole_loop(FREQUENCY, 1e4, 10e6, 30e6, 4), 4)
+        model_params.loop_crossover(FREQUENCY, -macro_loop(FREQUENCY, 4))
 
 
-def test_loop_fit_refuses_a_sweep_above_the_dominant_pole():
+def test_loop_crossover_refuses_a_sweep_above_the_dominant_pole():
     with pytest.raises(ValueError, match="dominant pole"):
-        model_params.loop_fit(FREQUENCY[60:], two_pole_loop(FREQUENCY[60:], 1e4, 10e6, 30e6, 4), 4)
+        model_params.loop_crossover(FREQUENCY[40:], macro_loop(FREQUENCY[40:], 4))
+
+
+def test_low_frequency_gain_takes_out_the_dominant_pole():
+    # The dominant pole lies at about 900 Hz, so 100 Hz is 0.05 dB short of DC
+    loop = macro_loop(FREQUENCY, 4, a0=1.4e4)
+    found = model_params.low_frequency_gain(FREQUENCY, loop)
+    print(f"  {20 * math.log10(found):.3f} dB against {20 * math.log10(abs(loop[0])):.3f} dB at 100 Hz")
+    assert found == pytest.approx(1.4e4 / 4, rel=1e-4)
 
 
 # Cubic fit
@@ -219,7 +257,7 @@ def test_settle_error_refuses_a_missing_edge():
 # Parameter files and records
 
 def parameters():
-    return {"a0": 1.4e4, "gbw": 12e6, "p2": 18e6, "a3": 0.05, "a2_out": 1.5e-3, "a3_out": -1.8e-3,
+    return {"a0": 1.4e4, "gbw": 12e6, "p2": 18e6, "rladder": 32e3, "cfb": 0.4e-12, "a3": 0.05, "a2_out": 1.5e-3, "a3_out": -1.8e-3,
             "slew_rise": 10e6, "slew_fall": 11e6, "swing_low": 0.03, "swing_high": 0.04, "tau_wake": 0.3e-6}
 
 
@@ -233,6 +271,7 @@ def test_parameters_survive_a_round_trip(tmp_path):
     assert card.startswith(".model pga_model apatite_gain_va ")
     assert "tau_wake=3.000000e-07" in card
     assert "a3_out=-1.800000e-03" in card
+    assert "cfb=4.000000e-13" in card
 
 
 def test_parameters_refuse_a_missing_value(tmp_path):
