@@ -29,12 +29,14 @@ vsig sig 0 pwl(0 {level} {back} {level} {back + 5n} {vmid} {rise} {vmid} {rise +
 
 * gain 1, then gain 16 from up to change, both pins moving together
 * The dc values hold gain 1 and the macro active for the dc sweeps, and the
-* transient starts from the waveforms' first values.
-vl0 logic0 0 dc {dvdd} pwl(0 {dvdd} {up} {dvdd} {up + 5n} 0 {change} 0 {change + 5n} {dvdd})
+* transient starts from the waveforms' first values. The pins move with 20 ns
+* edges at the bench buffers' inputs, because with 5 ns the tt run stopped at
+* the change to gain 16 with a timestep too small after 25 levels.
+vl0 logic0 0 dc {dvdd} pwl(0 {dvdd} {up} {dvdd} {up + 20n} 0 {change} 0 {change + 20n} {dvdd})
 vl1 logic1 0 0
 vl2 logic2 0 0
 vl3 logic3 0 0
-vl4 logic4 0 dc 0 pwl(0 0 {up} 0 {up + 5n} {dvdd} {change} {dvdd} {change + 5n} 0)
+vl4 logic4 0 dc 0 pwl(0 0 {up} 0 {up + 20n} {dvdd} {change} {dvdd} {change + 20n} 0)
 
 * start powered down, because the active operating point does not always converge
 vlpd logicpd 0 dc 0 pwl(0 {dvdd} {release} {dvdd} {release + 5n} 0)

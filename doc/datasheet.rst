@@ -1,7 +1,7 @@
 apatite-gain datasheet
 ======================
 
-apatite-gain is a programmable-gain amplifier hard macro for IHP SG13G2. It drives the 5 pF sampling capacitor of the on-chip SAR ADC with non-inverting gains of 1, 2, 4, 8 and 16, selected by one-hot pins, and it powers down between conversions. The analog part runs from a 3.0 to 3.6 V supply on sg13_hv devices over -40 to 105 C, and the gain decoder runs from the 1.2 V core supply. At gain 4, 10 kHz and 2 Vpp its distortion is -100 dBc or lower at every corner, against the specification's -70 dBc.
+apatite-gain is a programmable-gain amplifier hard macro for IHP SG13G2. It drives the 5 pF sampling capacitor of the on-chip SAR ADC with non-inverting gains of 1, 2, 4, 8 and 16, selected by one-hot pins, and it powers down between conversions. The analog part runs from a 3.0 to 3.6 V supply on sg13_hv devices over -40 to 105 C, and the gain decoder runs from the 1.2 V core supply. At gain 4, 10 kHz and 2 Vpp its distortion is -100 dBc or lower at every corner, against the specification's -70 dBc. This datasheet describes revision 2.0, in which every analog block is drawn and simulated from its extraction.
 
 Function
 --------
@@ -10,9 +10,9 @@ The amplifier is a two-stage Miller op-amp with a PMOS input pair. One rppd ladd
 
    gain = (out - vcm) / (inp - vcm)
 
-The gain decoder (pga_ctrl) passes the lowest set bit of gain0 to gain4 to the taps through level shifters. When no pin is set, gain 1 is selected. A gain change opens the old tap gate before the new one closes (break before make).
+The gain decoder (pga_ctrl) passes the lowest set bit of gain0 to gain4 to the taps through level shifters. When no pin is set, gain 1 is selected. A gain change opens the old tap gate before the new one closes (break before make). While the output is clipped, a clamp holds the gate of the output device near its working voltage, so the amplifier leaves the rail without waiting for that node to recharge.
 
-In power-down every tap gate is open, every bias node is clamped to its rail and the output floats to vcm through the ladder. A low pd input and a missing dvdd both give that state, so the macro comes up powered down whatever order the supplies rise in.
+In power-down every tap gate is open, every bias node is clamped to its rail and the output floats to vcm through the ladder. A high pd input or a missing dvdd gives that state, so the macro comes up powered down whatever order the supplies rise in.
 
 Pins
 ----
@@ -84,16 +84,16 @@ Every figure below was taken under these conditions.
    * - Load on out
      - 5 pF
 
-The corners are the specification's: typical (tt, 3.3 V, 27 C, dvdd 1.2 V), slow (ss, 3.0 V, -40 C, dvdd 1.08 V, resistors and capacitors at their high corner) and fast (ff, 3.6 V, 105 C, dvdd 1.32 V, resistors and capacitors at their low corner). Note that the figures bound by the loop's bandwidth (settling, phase margin) are worst at the fast corner, because the transconductance of the weakly inverted input pair falls as temperature rises.
+The corners are the specification's: typical (tt, 3.3 V, 27 C, dvdd 1.2 V), slow (ss, 3.0 V, -40 C, dvdd 1.08 V, resistors and capacitors at their high corner) and fast (ff, 3.6 V, 105 C, dvdd 1.32 V, resistors and capacitors at their low corner). No one corner is worst for every figure. Settling and the phase margin at gain 1 are worst at fast, because the transconductance of the weakly inverted input pair falls as temperature rises, while the gain-4 wake-up is longest at tt and slow, and the gain-2 margin differs by under 0.3 deg between the corners. The tables give the corner of each figure.
 
 Using the macro
 ---------------
 
 Drive pd from a register that resets to 1. The macro then stays powered down, with every tap open, until the firmware writes a gain and releases pd, whatever order avdd and dvdd come up in.
 
-After pd is released, and after every gain change, wait the settling time of the new gain from the table below before you start a conversion. Each figure is the longest over the three corners and, for a gain change, over the changes from every other gain. During a gain change no tap conducts for 12 to 18 ns, so the inverting input floats and the output dips by some tens of mV before it settles. The gain-change times include this dip.
+After pd is released, and after every gain change, wait the settling time of the new gain from the table below before you start a conversion. Each figure is the longest over the three corners and, for a gain change, over the changes from every other gain. During a gain change no tap conducts for 14.7 to 20.3 ns at the three corners (gain_change bench, CI), so the inverting input floats and the output moves off its level before it settles. The gain-change times include this.
 
-.. list-table:: Settling to 1 mV, from the pin edge, longest of the three corners (extracted layout, ``make settling-record``)
+.. list-table:: Settling to 1 mV, from the pin edge, longest of the three corners (extracted blocks, ``make settling-record``, records/settling.txt)
    :header-rows: 1
 
    * - Gain
@@ -102,44 +102,118 @@ After pd is released, and after every gain change, wait the settling time of the
      - Gain change
    * - 1
      - vcm + 0.5 V
-     - 0.511 us (slow)
-     - 0.299 us (slow)
+     - 0.503 us (slow)
+     - 0.279 us (slow)
    * - 2
      - vcm + 0.9 V
-     - 0.533 us (slow)
-     - 0.289 us (slow)
+     - 0.527 us (slow)
+     - 0.265 us (slow)
    * - 4
      - vcm + 0.9 V
-     - 0.563 us (fast)
-     - 0.423 us (fast)
+     - 0.549 us (tt)
+     - 0.395 us (fast)
    * - 8
      - vcm + 0.9 V
-     - 0.787 us (slow)
-     - 0.775 us (tt)
+     - 0.805 us (fast)
+     - 0.765 us (fast)
    * - 16
      - vcm + 0.9 V
-     - 1.231 us (slow)
-     - 1.479 us (fast)
+     - 1.351 us (fast)
+     - 1.489 us (fast)
 
-These times hold for the output levels in the table, with a band of 1 mV. A firmware that waits 1.5 us after a gain change and 1.25 us after pd is released covers every gain, with little margin at gain 16, so round them up as your sampling allows. Gain 1 was driven to vcm + 0.5 V, because its usable range ends at vcm + 0.7 V at the slow corner.
+These times hold for the output levels in the table, with a band of 1 mV. A firmware that waits 1.5 us after a gain change and 1.4 us after pd is released covers every gain, with little margin at gain 16, so round them up as your sampling allows. The wake-up times end at vcm + 0.9 V, so the gain-4 figure is shorter than the wake row of the electrical characteristics (0.593 us at tt), whose output ends 1 V above vcm. Gain 1 was driven to vcm + 0.5 V, which lies inside the gain-1 range at every corner (see Gain-1 range).
 
-Keep the input within the input range of the corner. At gains 2 to 16 the output swings 2 Vpp about vcm at every corner, which needs an input of vcm plus or minus 0.5 V at gain 2 and less at the higher gains. At gain 1 the input range sets the output swing, and the output range is given below.
+Keep the input within the input range of the corner. At gains 2 to 16 the output swings 2 Vpp about vcm at every corner, which needs an input of vcm plus or minus 0.5 V at gain 2 and less at the higher gains. At gain 1 the input range sets the output swing, and the gain-1 range is given below.
+
+Integrating the macro
+---------------------
+
+The figures in this section are from CI unless a recorded run is named. The pin capacitance is that of the drawn blocks and the estimated wire loads of the top level. The assembly of the macro will replace it with the figure of the assembled layout.
+
+.. list-table:: Core-domain pins, from their current at 1 MHz with the macro active at gain 4, drawn blocks without the assembly's wiring (pin_cap bench, CI)
+   :header-rows: 1
+
+   * - Pin
+     - Input capacitance, lowest to highest of the three corners
+   * - gain0
+     - 10.9 to 11.3 fF
+   * - gain1
+     - 10.1 to 10.4 fF
+   * - gain2
+     - 9.4 to 11.1 fF
+   * - gain3
+     - 5.4 to 5.6 fF
+   * - gain4
+     - 3.5 to 3.7 fF
+   * - pd
+     - 12.9 to 13.1 fF
+
+The gain and pd pins are CMOS inputs of the kit's standard cells on dvdd. Drive them rail to rail from the core domain, with edges of a few ns as a standard-cell buffer gives. Keep the skew between the gain pins at a change within 3 ns, the skew of the gain_change bench, whose falling pin leads. A larger skew can decode an intermediate gain for longer, and the interlock then closes that tap for a moment, which the settling times above do not include.
+
+The ibias pin sinks the reference into a cascoded NMOS mirror. The pin sits at 2.27 V at tt, 2.42 V at slow and 2.12 V at fast (pga_bias bench, extracted pga_bias), so the current source must keep its 10 uA down to an output voltage of 2.42 V, which at slow is 0.58 V below avdd.
+
+The vcm pin returns the ladder's current, up to 31 uA at a 1 V output. The gain is defined from the pin, so a resistance between the pin and the point that the ADC takes as its reference lowers the gain against that point. At gain 16 the gain against the source is lower than against the pin by 2.09 to 2.48 % through 50 ohm, 0.43 to 0.51 % through 10 ohm and 0.085 to 0.102 % through 2 ohm over the three corners, about 0.05 % an ohm (``make vcm-source``, records/vcm_source.txt). For 0.1 % at gain 16, keep the source impedance at 1.9 ohm or less, or take the ADC's reference from the vcm pin itself. Every run sets vcm to avdd/2. Other vcm levels were not simulated, so the macro is not characterised for a vcm away from mid-rail.
+
+.. list-table:: Current of each supply pin (pd and supply benches, CI)
+   :header-rows: 1
+
+   * - Pin and state
+     - tt
+     - slow
+     - fast
+   * - avdd, active
+     - 0.343 mA
+     - 0.340 mA
+     - 0.345 mA
+   * - dvdd, active
+     - 1.0 nA
+     - 0.08 nA
+     - 103.5 nA
+   * - avdd, powered down
+     - 2.6 nA
+     - 2.4 nA
+     - 13.0 nA
+   * - dvdd, powered down
+     - 0.7 nA
+     - 0.04 nA
+     - 89.9 nA
+
+The power-down row of the specification (ipd, 1 uA) adds both pins at fast: 0.103 uA. The reference current drawn from ibias and the ladder's current in vcm are not in these figures.
+
+The diagram gives the order of events at a release of pd and at a gain change. Times are the longest of the three corners.
+
+::
+
+   pd     ======\_______________________________________________________
+   gainK  ___/=================================\________________________
+   gainJ  ______________________________________/=======================
+                |                              ||<- skew, 3 ns at most
+   taps   all open | K closed                    | none | J closed
+   out    vcm   |<- wake-up of gain K ->|  settled |<- gain change to J ->|  settled
+
+   "=" high, "_" low. No tap conducts for 14.7 to 20.3 ns after a gain change.
+
+Set the gain pins before or with the release of pd. After a gain change the old tap opens within a few ns of its pin edge, no tap conducts for 14.7 to 20.3 ns, and the new tap closes. Start a conversion only after the settling time of the table above.
+
+The revision is 2.0. The macro is not yet assembled into one GDS with a LEF abstract. The blocks are drawn and signed off each alone, and the whole macro is simulated from their extractions.
 
 Sources of the figures
 ----------------------
 
 Every figure names its source and the run that made it.
 
-- Extracted layout: the amplifier core (pga_amp) is simulated from Magic's extraction of its drawn layout, and the bias, ladder, tap, shifter and decoder blocks from their schematics with estimated wire loads. This is the netlist of every figure of the whole macro in CI.
-- Schematic: every block from its schematic. The recorded runs that read inner nets by name use it.
+- Extracted blocks: every analog block (pga_amp, pga_bias, pga_ladder, pga_tap, pga_shift) is simulated from Magic's extraction of its drawn layout, with the top level's estimated wire loads between them, and the decoder from its synthesised netlist on the kit's standard-cell SPICE models. This is the netlist of every figure of the whole macro in CI.
+- Schematic: every block from its schematic. The recorded runs that read a device inside a block by its name (``make gain1-top``, ``make gain2-swing``, ``make overstress``) use it, because the extraction renumbers the devices.
 - Model: the Verilog-A model, with its parameters extracted from the transistors at the same corner.
 
-CI is the run of ``make test`` on a clean clone, which runs ``signoff run`` on signoff/apatite_gain.toml and signoff/pga_amp.toml. The recorded runs are make targets outside CI, whose results are committed under records/.
+CI is the run of ``make test`` on a clean clone of this revision, on 2026-12-25, which runs ``signoff run`` on every configuration in signoff/. Each ended in SIGNOFF PASS. The recorded runs are make targets outside CI, whose results are committed under records/.
+
+Some checks were not run. The kit's DRC ran without its antenna and density rules. Every extraction is capacitance only, so no wire resistance is in any figure. The comparison with the locked limits runs only where the locked files lie beside the project. Mismatch is simulated at the typical corner only.
 
 Electrical characteristics
 --------------------------
 
-The worst figure of the three corners is given, with its limit where the specification or a row of the project sets one.
+The worst figure of the three corners is given, with its limit where the specification or a row of the project sets one. Every figure is from CI on the extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -148,374 +222,192 @@ The worst figure of the three corners is given, with its limit where the specifi
      - Limit
      - Worst
      - At
-     - Source
      - Run
    * - THD, gain 4, 10 kHz, 2 Vpp
      - -70 dBc
-     - -100.2 dBc
+     - -100.4 dBc
      - slow
-     - extracted layout
-     - CI, thd
+     - thd
    * - THD, gain 4, 100 kHz, 2 Vpp (stretch, at tt)
      - -60 dBc
-     - -84.4 dBc
+     - -84.1 dBc
      - tt
-     - extracted layout
-     - CI, thd_hf
+     - thd_hf
    * - THD, gain 4, 100 kHz, 2 Vpp, every corner
      -
-     - -82.8 dBc
-     - fast
-     - extracted layout
-     - CI, model
+     - @@THD100_WORST@@
+     - @@THD100_AT@@
+     - model
    * - Settling of a 1 V step to 0.1 %, gain 4, rising
      - 1 us
-     - 0.342 us
+     - 0.348 us
      - fast
-     - extracted layout
-     - CI, step
+     - step
    * - Settling of a 1 V step to 0.1 %, gain 4, falling
      - 1 us
-     - 0.338 us
+     - 0.344 us
      - fast
-     - extracted layout
-     - CI, step
+     - step
    * - Phase margin, gain 1, 5 pF
      - 55 deg at least
-     - 64.4 deg
+     - 64.5 deg
      - fast
-     - extracted layout
-     - CI, loop
+     - loop
    * - Phase margin of the core alone as a follower
      - 55 deg at least
      - 64.9 deg
      - fast
-     - extracted layout
-     - CI, core_loop (signoff/pga_amp.toml)
+     - core_loop (signoff/pga_amp.toml, bias schematic)
    * - Input noise at 100 kHz, gain 16
      - 25 nV/rtHz
-     - 16.3 nV/rtHz
+     - 16.4 nV/rtHz
      - fast
-     - extracted layout
-     - CI, noise
+     - noise
    * - Wake-up to 0.1 %, gain 4, output 1 V above vcm
      - 5 us
-     - 0.587 us
+     - 0.593 us
      - tt
-     - extracted layout
-     - CI, wake
+     - wake
+   * - Wake-up, the same at 3.6 V avdd, 1.08 V dvdd, ss, -40 C
+     - 5 us
+     - 0.597 us
+     - slow, 3.6 V
+     - wake
    * - Power-down supply current, bench reference excluded
      - 1 uA
-     - 0.101 uA
+     - 0.103 uA
      - fast
-     - extracted layout
-     - CI, pd
+     - pd
    * - Active supply current
      - 0.8 mA
-     - 0.329 mA
+     - 0.345 mA
      - fast
-     - extracted layout
-     - CI, supply
+     - supply
    * - Gain error, gains 1 to 16
      - 0.5 %
      - 0.151 %
      - fast
-     - extracted layout
-     - CI, func
+     - func
    * - Gain error, 10 mismatch samples
      - 0.5 %
-     - 0.313 %
+     - 0.343 %
      - tt
-     - extracted layout
-     - CI, func
+     - func
    * - Input offset sigma, 30 mismatch samples (stretch)
      - 1.5 mV
-     - 0.78 mV
+     - 0.61 mV
      - tt
-     - extracted layout
-     - CI, offset
+     - offset
    * - Open-loop gain with the ladder
      - 80 dB at least
-     - 80.5 dB
+     - 80.4 dB
      - fast
-     - extracted layout
-     - CI, amp_tb
-   * - Gain-bandwidth, fitted to the gain-4 loop
+     - amp_tb
+   * - Gain-bandwidth, fitted to the transistors' loop
      - 8.5 MHz at least
-     - 11.3 MHz
-     - fast
-     - extracted layout
-     - CI, model
-   * - Model's gain-4 settling against the transistors'
+     - @@GBW_WORST@@
+     - @@GBW_AT@@
+     - model
+   * - Model's settling against the transistors', gains 2, 4 and 16
      - 15 %
-     - 1.6 %
-     - slow
-     - model and extracted layout
-     - CI, model
+     - @@MA_WORST@@
+     - @@MA_AT@@
+     - model
+   * - Recovery from a clipped gain 16 to gain 1 at the stated top
+     - 1 us
+     - 0.281 us
+     - slow, 2.11 V
+     - recover
    * - Break before make at a gain change, 3.6 V avdd, 1.08 V dvdd
      - 0 ns at least
-     - 12.0 ns
+     - 11.5 ns
      - slow
-     - extracted layout
-     - CI, gain_change
+     - gain_change
+   * - Largest excursion of a tap or shifter node beyond a rail
+     - 0.2 V
+     - 0.142 V
+     - fast
+     - gain_change
    * - Highest tap select while the supplies ramp
      - 0.2 V
-     - 0.049 V
+     - 0.063 V
      - slow
-     - extracted layout
-     - CI, supply_order
+     - supply_order
 
 Phase margin
 ~~~~~~~~~~~~
 
-Phase margin is taken with a Tian probe at the amplifier's inverting input, with the 5 pF load, from the extracted layout in CI.
+Phase margin is taken with a Tian probe at the amplifier's inverting input, with the 5 pF load, on the extracted blocks in CI.
 
-.. list-table:: Phase margin with 5 pF (deg)
-   :header-rows: 1
-
-   * - Gain
-     - tt
-     - slow
-     - fast
-   * - 1
-     - 68.3
-     - 71.7
-     - 64.4
-   * - 2
-     - 66.9
-     - 66.6
-     - 66.7
-   * - 4
-     - 78.7
-     - 78.6
-     - 78.6
-   * - 8
-     - 85.0
-     - 85.0
-     - 84.8
-   * - 16
-     - 87.7
-     - 87.8
-     - 87.6
+@@MARGIN_TABLE@@
 
 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~
 
-From the extracted layout in CI. The input range is the widest interval around vcm in which out - inp stays within 1 mV of its value at vcm, in two slow DC sweeps at gain 1. It is the DC range. The gain-1 range that recovers from overload is narrower at every corner, most at the slow corner (see below).
+From the extracted blocks in CI. The low end of the gain-1 range is the lowest input, in a slow DC sweep down from vcm at gain 1, at which out - inp stays within 1 mV of its value at vcm. The top of the range is stated below.
 
-.. list-table:: Figures at each corner
-   :header-rows: 1
-   :widths: 40 10 10 10 10
+@@CORNER_TABLE@@
 
-   * - Figure
-     - Unit
-     - tt
-     - slow
-     - fast
-   * - Input range, low
-     - V
-     - 0.405
-     - 0.316
-     - 0.523
-   * - Input range, high
-     - V
-     - 2.955
-     - 2.494
-     - 3.305
-   * - Output range at gain 1, low
-     - V
-     - 0.406
-     - 0.317
-     - 0.524
-   * - Output range at gain 1, high
-     - V
-     - 2.956
-     - 2.495
-     - 3.306
-   * - Input range above vcm + 0.5 V
-     - V
-     - 0.805
-     - 0.494
-     - 1.005
-   * - Gain error, gains 1 to 16
-     - %
-     - 0.115
-     - 0.093
-     - 0.151
-   * - Active supply current
-     - mA
-     - 0.327
-     - 0.324
-     - 0.329
-   * - Power-down supply current
-     - uA
-     - 0.003
-     - 0.002
-     - 0.101
-   * - Input noise, 100 kHz, gain 16
-     - nV/rtHz
-     - 13.7
-     - 11.5
-     - 16.3
-   * - Input offset sigma, 30 samples
-     - mV
-     - 0.78
-     - not run
-     - not run
-   * - THD, gain 4, 10 kHz, 2 Vpp
-     - dBc
-     - -102.5
-     - -100.2
-     - -101.7
-   * - THD, gain 4, 100 kHz, 2 Vpp
-     - dBc
-     - -84.4
-     - not run
-     - not run
-   * - Settling of a 1 V step, gain 4, rising
-     - us
-     - 0.328
-     - 0.317
-     - 0.342
-   * - Settling of a 1 V step, gain 4, falling
-     - us
-     - 0.324
-     - 0.311
-     - 0.338
-   * - Wake-up, gain 4
-     - us
-     - 0.587
-     - 0.587
-     - 0.507
+Gain-1 range
+~~~~~~~~~~~~
 
-Gain-1 output range
-~~~~~~~~~~~~~~~~~~~
-
-At gain 1 the output follows the input, so the input range sets the output swing. The DC range above overstates what gain 1 can use. When the output, and so the inverting input, is driven above the input pair's common-mode range (a clipped gain 16 changed to gain 1, or an overshoot at wake-up), the output recovers slowly. The runs fit a tail left without headroom, so that the first stage carries almost no current, but the tail current was not probed. The usable range is the one in which three cases each settle to 1 mV within 1 us: pd released at the level, an input step from vcm to the level, and a change into gain 1 from a clipped gain 16 at the same input. It was searched in 50 mV steps from vcm outwards (extracted layout, ``make gain1-range``, records/gain1_range.txt).
+At gain 1 the output follows the input, so the input range sets the output swing. The top of the range is set by the tail current source of the input pair. As the input rises, the tail's drain rises with it, and above the top the tail leaves saturation and starves the pair of current. The stated top is the highest input at which the tail keeps a saturation margin of 0 V or more, from a DC sweep of the schematic at gain 1 that reads the tail device (``make gain1-top``, records/gain1_top.txt). There the tail still carries 96 % of its current at vcm. The low end is where out - inp leaves a 1 mV band about its value at vcm.
 
 .. list-table:: Gain-1 input and output range
    :header-rows: 1
 
    * - Corner
-     - DC range
-     - Usable range
-     - First failure above the usable range
+     - Low end, CI
+     - Tail top, recorded
+     - Stated range
    * - tt
-     - 0.405 to 2.955 V
-     - 0.450 to 2.650 V
-     - 2.700 V, change from gain 16 still moving after 1.5 us
+     - 0.404 V
+     - 2.519 V
+     - 0.41 to 2.51 V
    * - slow
-     - 0.316 to 2.494 V
-     - 0.350 to 2.200 V
-     - 2.250 V, change from gain 16 settles in 1.33 us
+     - 0.315 V
+     - 2.115 V
+     - 0.32 to 2.11 V
    * - fast
-     - 0.523 to 3.305 V
-     - 0.550 to 3.150 V
-     - 3.200 V, change from gain 16 still moving after 1.5 us
+     - 0.522 V
+     - 2.947 V
+     - 0.53 to 2.94 V
 
-The low end of the usable range is the last 50 mV step inside the DC range, where every case settled. At gain 1 the output equals the input within 0.6 mV over the usable range. Keep the gain-1 input within it, for example 1 Vpp about vcm, which fits every corner.
+Two rows of CI hold the stated tops. The loop gain at 100 kHz, which follows the pair's transconductance, falls by at most 1 dB from vcm to the top (0.27, 0.24 and 0.37 dB at tt, slow and fast), and a change from a clipped gain 16 to gain 1 at the top settles to 1 mV within 1 us (0.237, 0.281 and 0.195 us). At fast the DC loop gain falls by 2.7 dB at 2.94 V, because the output device is 0.66 V from avdd there, which costs the gain error at gain 1 little (an open-loop gain of 77.7 dB).
+
+A recorded search (``make gain1-range``, records/gain1_range.txt) steps the input outwards from vcm in 50 mV steps and finds the levels at which the release of pd, an input step from vcm and a change from a clipped gain 16 each settle to 1 mV within 1 us.
+
+@@GAIN1_RANGE_TABLE@@
+
+Keep the gain-1 input within the stated range, for example 1 Vpp about vcm, which fits every corner.
 
 Curves
 ------
 
 .. figure:: step_g4.png
 
-   The gain-4 step at the fast corner, where settling is slowest, from the extracted layout and from the model with its parameters from the same corner (``make datasheet-plots``).
+   The gain-4 step at the fast corner, where settling is slowest, from the extracted blocks and from the model with its parameters from the same corner (``make datasheet-plots``).
 
 .. figure:: loop_gain.png
 
-   Loop gain and phase at every gain at the fast corner, from the extracted layout (``make datasheet-plots``).
+   Loop gain and phase at every gain at the fast corner, from the extracted blocks (``make datasheet-plots``).
 
 .. figure:: thd_model.png
 
-   THD against frequency at every gain and corner from the model (``make thd-sweep``, records/thd_model.txt). Gains 2 to 16 swing 2 Vpp at the output. Gain 1 swings 1 Vpp, because its usable range at the slow corner ends at 2.2 V.
+   THD against frequency at every gain and corner from the model (``make thd-sweep``, records/thd_model.txt). Gains 2 to 16 swing 2 Vpp at the output. Gain 1 swings 1 Vpp, because its range at the slow corner ends at 2.11 V.
 
-The model's output-stage terms are fitted at each corner to the transistors' harmonics at gain 4 and 100 kHz, so its figure there equals theirs. The figures at 10 kHz are a check that the fit does not use.
+The model's output-stage terms are fitted at each corner to the transistors' harmonics at gain 4 and 100 kHz, so its figure there equals theirs. The figures at 10 kHz are printed as a check that the fit does not use, and no limit bounds them.
 
-.. list-table:: THD at gain 4, 2 Vpp, model and extracted transistors (dBc)
-   :header-rows: 1
-
-   * - Corner
-     - 10 kHz, model
-     - 10 kHz, transistors
-     - 100 kHz, model (fitted)
-     - 100 kHz, transistors
-   * - tt
-     - -102.3
-     - -102.5
-     - -84.4
-     - -84.4
-   * - slow
-     - -100.7
-     - -100.2
-     - -82.9
-     - -82.9
-   * - fast
-     - -101.1
-     - -101.7
-     - -82.8
-     - -82.8
-
-The transistors' figures at 10 kHz are CI's thd bench and those at 100 kHz the model bench's run of the thd_hf deck, both on the extracted layout. At gain 16 the model gives -90.3 dBc at 10 kHz and -72.8 dBc at 100 kHz at tt, and -67.1 dBc at 200 kHz at fast, the worst figure of its sweep.
+@@THD_TABLE@@
 
 Behavioural model
 -----------------
 
-model/apatite_gain.va is a continuous-time Verilog-A model (module apatite_gain_va) for OpenVAF, with the macro's pins in the order of its SPICE subcircuit. It covers finite gain and gain-bandwidth with the dominant and the second pole, slew as a tanh limit on the current into the compensation node, output swing as a smooth clamp below avdd and above avss, the five gains as pga_ctrl decodes the pins, a wake-up state driven by pd, a third-order term of the open loop's DC transfer, and second- and third-order terms of the output stage after the dominant pole, which set the distortion above a few kHz. It models no noise, offset, supply current or recovery from clipping. ``make model`` compiles it to build/model/apatite_gain.osdi. In ngspice, load the OSDI file with ``pre_osdi``, name the instance with N and give it a ``.model`` card of the module's name.
+model/apatite_gain.va is a continuous-time Verilog-A model (module apatite_gain_va) for OpenVAF, with the macro's pins in the order of its SPICE subcircuit. @@MODEL_COVERS@@ It models no noise, offset, supply current, vcm current or recovery from clipping. The ladder's current in the vcm pin is not modelled, so the model's gain against the vcm source is exact where the transistors' is lower (see Integrating the macro). ``make model`` compiles it to build/model/apatite_gain.osdi. In ngspice, load the OSDI file with ``pre_osdi``, name the instance with N and give it a ``.model`` card of the module's name.
 
-The model bench (CI, ``model``) extracts the parameters from the transistors at each corner, runs the gain-4 step of the macro and of the model, and compares their settling times. The specification's limit on the difference is 15 %.
+The model bench (CI, ``model``) extracts the parameters from the transistors at each corner. It then steps the model by 1 V at the output at gains 1, 2, 4, 8 and 16 with the configuration's own simulator options (gear, reltol 1e-4), and the transistors at gains 2, 4 and 16, and compares their settling times to 1 mV. The specification bounds the difference at gain 4 by 15 %, and the project holds gains 2 and 16 to the same bound.
 
-.. list-table:: Model parameters extracted in CI (``model`` bench)
-   :header-rows: 1
-
-   * - Parameter
-     - tt
-     - slow
-     - fast
-   * - DC gain a0 (fit to the gain-4 DC sweep)
-     - 83.2 dB
-     - 85.1 dB
-     - 80.7 dB
-   * - Gain-bandwidth gbw (fit to the gain-4 loop)
-     - 12.16 MHz
-     - 13.00 MHz
-     - 11.32 MHz
-   * - Second pole p2, feedback network's pole at gain 4 included
-     - 17.8 MHz
-     - 19.5 MHz
-     - 15.9 MHz
-   * - Slew rate, rising and falling
-     - 10.0, 10.8 V/us
-     - 9.3, 10.2 V/us
-     - 10.9, 11.0 V/us
-   * - Output swing limit from avss and from avdd
-     - 31, 39 mV
-     - 24, 29 mV
-     - 42, 52 mV
-   * - Wake-up time constant
-     - 0.302 us
-     - 0.319 us
-     - 0.279 us
-   * - DC cubic a3
-     - 0.054 /V2
-     - 0.078 /V2
-     - 0.045 /V2
-   * - Output stage a2_out and a3_out
-     - 1.49e-3 /V, 1.81e-3 /V2
-     - 1.01e-3 /V, 3.22e-3 /V2
-     - 1.82e-3 /V, 1.60e-3 /V2
-   * - Gain-4 step settling, transistors, rising and falling
-     - 0.3275, 0.3235 us
-     - 0.3165, 0.3115 us
-     - 0.3415, 0.3375 us
-   * - Gain-4 step settling, model, rising and falling
-     - 0.3325, 0.3275 us
-     - 0.3215, 0.3155 us
-     - 0.3445, 0.3425 us
-   * - Difference, worse edge
-     - 1.5 %
-     - 1.6 %
-     - 1.5 %
+@@MODEL_TABLE@@
 
 Control logic
 -------------
@@ -541,20 +433,39 @@ pga_ctrl is combinational, with no clock. Its paths from the gain and pd pins to
 Layout
 ------
 
+Each analog block is drawn from the kit's PCells by a script in layout/ and passes the kit's DRC and LVS in its own configuration in CI. The project's rule script measures the latch-up distance to a substrate tie (LU.b, 16.1 um at most against 20 um) and the spacing beside wide lines on the five blocks.
+
 .. figure:: layout.png
 
-   The amplifier core (pga_amp), 114.9 um by 71.3 um, drawn from the kit's PCells by layout/pga_amp.py. The input pair is a common-centroid array with dummies, and the mirror is interdigitated. It passes the kit's DRC and LVS in CI (signoff/pga_amp.toml).
+   The amplifier core (pga_amp), 114.9 um by 71.3 um, drawn by layout/pga_amp.py. The input pair is a common-centroid array with dummies, the mirror is interdigitated, and the clamp stands between the pair's well and the output bus (signoff/pga_amp.toml).
+
+.. figure:: pga_ladder.png
+
+   The ladder (pga_ladder): sixteen units and a dummy at each end in one array, the segments placed about the centre so that a linear gradient nearly cancels in every ratio, each tap on its own sense wire, and out and vcm on wide force wires. Its gain-16 ratio is within 0.00015 % of 16 at every corner (signoff/pga_ladder.toml).
+
+.. figure:: pga_bias.png
+
+   The bias tree (pga_bias), the NMOS mirrors interdigitated with dummies and the cascodes beside their devices. Replicas of the tail and output source in its bench carry 39.53 to 40.45 uA and 238.7 to 241.7 uA over the corners (signoff/pga_bias.toml).
+
+.. figure:: pga_tap.png
+
+   One tap (pga_tap), the pass gate beside its two-row driver, 18.4 um by 18.9 um. Its on-resistance is 361 ohm at most, at slow (signoff/pga_tap.toml).
+
+.. figure:: pga_shift.png
+
+   One level shifter (pga_shift). After an avdd ramp without dvdd its output stays at 0.16 uV or less (signoff/pga_shift.toml).
 
 Reliability
 -----------
 
-The process specification rates the gate of the hv devices at 3.3 V. This revision does not stack devices, so above an avdd of 3.3 V every CMOS gate in the avdd domain can see the whole supply. A transient of the whole macro at 3.6 V, fast, through power-down, both output rails at gain 1 and a clipped gain 16 (schematic, ``make overstress``, records/overstress.txt) found 123 of the 137 hv devices with more than 3.3 V between the gate and another terminal. The level shifters (36 devices), the tap drivers and pass gates (77), the bias block's power-down switches and cascodes (6) and the amplifier's clamps see the whole supply or more. The amplifier's output device and the input pair reach 3.50 and 3.43 V only while the output is driven into a rail. The highest value, 3.92 V, is reached for a few ns at the tap drivers' switching edges. Operation above an avdd of 3.3 V is outside the device rating, and its lifetime must be judged against the process's reliability data before the range is used.
+The process specification rates the gate of the hv devices at 3.3 V. This revision does not stack devices, so above an avdd of 3.3 V every CMOS gate in the avdd domain can see the whole supply. A transient of the whole macro at 3.6 V, fast, through power-down, both output rails at gain 1 and a clipped gain 16 (schematic, ``make overstress``, records/overstress.txt) found 124 of the 157 hv devices with more than 3.3 V between the gate and another terminal. The level shifters (36 devices), the tap drivers and pass gates (77), the bias block's power-down switches and cascodes (6) and five devices of the amplifier see more than 3.3 V. In the amplifier these are the power-down clamps (3.61 V), the clamp's bias and clamp devices (3.48 and 3.46 V) and one device of the input pair (3.43 V), which reaches it only while the output is driven into a rail. The highest value, 3.76 V, is in a level shifter's output inverter. Operation above an avdd of 3.3 V is outside the device rating, and its lifetime must be judged against the process's reliability data before the range is used.
 
 Known limitations
 -----------------
 
-- The gain-1 range that recovers from overload is narrower than the DC range (see Gain-1 output range).
-- During a gain change the output dips by some tens of mV for about 60 ns, because no tap conducts while the gates change over. The settling times include it.
-- The model covers neither noise, offset, supply current nor recovery from clipping.
+- The blocks are not yet assembled. The pin capacitance and every figure include only the top level's estimated wire loads between the blocks.
+- The gain-1 range is narrower than the output swing of the other gains (see Gain-1 range).
+- During a gain change the output moves off its level while no tap conducts. The settling times include it.
+- The model covers neither noise, offset, supply current, vcm current nor recovery from clipping.
 - The ngspice runs have no periodic noise analysis. Noise is taken by .noise on the active macro, which has no clock.
 - Above an avdd of 3.3 V the hv gates are overstressed (see Reliability).

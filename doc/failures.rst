@@ -37,10 +37,10 @@ Tap break time measured the bench
    tap_tb first pulled 1 uA from 0.2 pF behind the opening gate, so the 20 ns it reported was the bench's own slew. The bench now pulls 20 uA from 0.1 pF, and the gate opens in about 3 ns.
 
 Mirror load in moderate inversion
-   The first amplifier had a mirror of 50 um by 4 um, chosen for first-stage gain. Its gm/Id of 8 to 10 /V put it near an inversion coefficient of 6 to 10, and its 1.25 pF on n1 put the mirror pole below the output pole. The mirror is now 12 um by 3 um, with an inversion coefficient of 12.7 at fast and its pole at 8.3 times the loop crossover (amp_poles bench, extracted core). M5 went to 50 um by 1 um so that its Vgs still matches that of the mirror, and Cc and Rc were recomputed for the new gm5.
+   The first amplifier had a mirror of 50 um by 4 um, chosen for first-stage gain. Its gm/Id of 8 to 10 /V put it near an inversion coefficient of 6 to 10, and its 1.25 pF on n1 put the mirror pole below the output pole. The mirror is now 12 um by 3 um, with an inversion coefficient of 12.5 at fast and its pole at 8.3 times the loop crossover (amp_poles bench, extracted core, CI). M5 went to 50 um by 1 um so that its Vgs still matches that of the mirror, and Cc and Rc were recomputed for the new gm5.
 
 Nulling resistor below 1/gm5 at the fast corner
-   Rc of 700 ohm typical is 670 ohm at bcs and 105 C, under 1/gm5 of 734 ohm there, which put the zero in the right half-plane and cost 2 to 3 degrees. Rc is now sized by the sizing script from 1/gm5 of the fast corner with rppd at bcs (749 ohm there in amp_poles, extracted core).
+   Rc of 700 ohm typical is 670 ohm at bcs and 105 C, under 1/gm5 of 734 ohm there, which put the zero in the right half-plane and cost 2 to 3 degrees. Rc is now sized by the sizing script from 1/gm5 of the fast corner with rppd at bcs (750 ohm there in amp_poles, extracted core, CI).
 
 Pair inversion target out of reach
    The sizing script stopped on a pair inversion coefficient of 0.15 with a slope factor of 1.3, because the hv PMOS reaches only 25.1 /V (a slope factor near 1.54). With 1.55 it asked for a 936 um pair, which puts 2 pF on fb. The pair target is now an inversion coefficient of 0.67 at the typical corner (240 um).
@@ -64,7 +64,7 @@ Five-high PMOS stack in the tap driver
    A NOR of the own select and the four others, built as a five-high PMOS stack, left floating nodes in the stack, and the func bench stopped with "timestep too small" at gain changes in 3 of 10 mismatch samples. The other selects now go through a NAND into one busy node, and the driver is a two-input NOR.
 
 Selects rose with avdd during a supply ramp
-   With dvdd at 0 V, the shifter's inner node lagged a rising avdd below about 0.7 V, and the selects followed avdd up to 0.56 V at the fast corner and 0.35 V at the slow corner. A 13.5 fF cap_cmim from avdd to x and 24 fF at the output hold the selects under 0.05 V. With the MIM's top plate on x instead, the loop and fb_cap benches failed their operating points.
+   With dvdd at 0 V, the shifter's inner node lagged a rising avdd below about 0.7 V, and the selects followed avdd up to 0.56 V at the fast corner and 0.35 V at the slow corner. A 13.5 fF cap_cmim from avdd to x and 24 fF at the output hold the selects under 0.07 V (0.063 V at slow in CI). With the MIM's top plate on x instead, the loop and fb_cap benches failed their operating points.
 
 Fast output caught on the next step edge
    The step measurement ended each edge's window at the midpoint of the next source edge. The model's output follows its input within a few ns, so it had already left the band there and was reported as never settled. Each window now ends where the source leaves its plateau. The transistors' gain-4 step at tt gives 0.3275 and 0.3235 us either way.
@@ -85,7 +85,7 @@ Model THD flat with frequency
    The first Verilog-A model gave a THD at gain 4 and 2 Vpp that stayed near -108 dBc from 1 to 50 kHz and reached only -99.3 dBc at 100 kHz at the typical corner, where the extracted transistors give -102.5 dBc at 10 kHz and -84.4 dBc at 100 kHz. Its only nonlinearity sat in the DC error voltage, fitted to a DC sweep, so its input-referred error was divided by the DC gain at every frequency. Above the dominant pole the distortion comes from the output stage, whose error is divided by a first-stage gain that falls as 1/f. At 100 kHz it is mostly second harmonic (HD2 -86.1 dBc, HD3 -89.5 dBc, tt). The model now has second- and third-order terms in the output stage after the dominant pole, which the model bench fits at each corner to the transistors' harmonics at gain 4, 100 kHz, in at most four model runs. The model's THD then matches the transistors' within 0.02 dB at 100 kHz. At 10 kHz, which the fit does not use, it gives -102.3, -100.7 and -101.1 dBc against -102.5, -100.2 and -101.7 dBc (tt, slow, fast).
 
 Tap-driver nodes beyond the rails
-   At a gain change at fast (ff, 3.6 V, 105 C) gate_n of the tap being selected fell to -0.32 V, the node between xfree and xslow rose to 0.64 V above avdd, and the NAND stack's inner nodes fell to -0.26 V (gain_change bench, schematic, all 53 inner nodes of the taps and shifters recorded). The cause of the first two was the long xslow: its 2.4 um2 channel formed or vanished each time its source node moved, and took its charge from gate_n, or dumped it into a node that no device held. Its large gate also kicked the selects 0.26 V below avss. A charge-cancelling device on gate_n only brought the kick from 0.32 to 0.27 V. The slow pull-up is now a long pmos from avdd whose gate sits on avss, so its channel never switches and its drain node never floats, behind a small select switch. Nodes inside the four-high stack floated once a lower device was off and were kicked by the falling select that turned it off. Narrower stack devices and an nmos gate capacitor on each inner node hold them. The largest excursion is now 0.17 V at fast and 0.12 V at slow, with the break before make at 16.4 and 14.0 ns.
+   At a gain change at fast (ff, 3.6 V, 105 C) gate_n of the tap being selected fell to -0.32 V, the node between xfree and xslow rose to 0.64 V above avdd, and the NAND stack's inner nodes fell to -0.26 V (gain_change bench, schematic, all 53 inner nodes of the taps and shifters recorded). The cause of the first two was the long xslow: its 2.4 um2 channel formed or vanished each time its source node moved, and took its charge from gate_n, or dumped it into a node that no device held. Its large gate also kicked the selects 0.26 V below avss. A charge-cancelling device on gate_n only brought the kick from 0.32 to 0.27 V. The slow pull-up is now a long pmos from avdd whose gate sits on avss, so its channel never switches and its drain node never floats, behind a small select switch. Nodes inside the four-high stack floated once a lower device was off and were kicked by the falling select that turned it off. Narrower stack devices and an nmos gate capacitor on each inner node hold them. In CI, with every leaf extracted, the largest excursion is 0.142 V at fast and 0.097 V at slow, with the break before make at 17.1 and 14.7 ns.
 
 Two-high stacks in the tap decode
    A decode rebuilt from two NAND2s and a NOR2, to shorten the stacks, took the NOR's inner pmos node 0.30 V above avdd and the NAND's 0.24 V below avss, because each of those nodes floats behind one device that is off. It was dropped for the four-high NAND with gate capacitors on its inner nodes.

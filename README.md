@@ -2,9 +2,18 @@
 
 apatite-gain is a programmable-gain amplifier hard macro for IHP SG13G2. It drives the 5 pF sampling capacitor of the on-chip SAR ADC with non-inverting gains of 1, 2, 4, 8 and 16, selected by one-hot pins, and it powers down between conversions. The analog part runs on sg13_hv devices from a 3.0 to 3.6 V supply over -40 to 105 C, and the control logic runs from the 1.2 V core supply. The macro has no clock.
 
-The amplifier is a two-stage Miller op-amp sized by the degrees of freedom of "Operational amplifiers", section 1.3, by the sizing script scripts/size_amp.py from device tables that ngspice sweeps at each corner. Its PMOS input pair sits near weak inversion with its body at the tail, so the tail keeps about 0.1 V of saturation voltage at 3.0 V, slow and cold. The NMOS mirror load is in strong inversion at every corner, and the output pole lies at three times the unity-gain frequency or more, with the mirror pole above it. The gain is set by one rppd ladder from out to vcm. The inverting input senses the selected tap through a transmission gate on the Kelvin side of the ladder, so no switch carries signal current and the gate's resistance adds neither gain error nor distortion. Each tap driver holds its gate open while any other tap is selected, so a gain change breaks before it makes.
+The amplifier is a two-stage Miller op-amp sized by the degrees of freedom of "Operational amplifiers", section 1.3, by the sizing script scripts/size_amp.py from device tables that ngspice sweeps at each corner. Its PMOS input pair sits near weak inversion with its body at the tail, so the tail keeps about 0.1 V of saturation voltage at 3.0 V, slow and cold. The NMOS mirror load is in strong inversion at every corner, and the output pole lies at three times the unity-gain frequency or more, with the mirror pole above it. An anti-saturation clamp holds the gate of the output device near its working Vgs while the output is clipped, so the amplifier recovers quickly from overload. The gain is set by one rppd ladder from out to vcm. The inverting input senses the selected tap through a transmission gate on the Kelvin side of the ladder, so no switch carries signal current and the gate's resistance adds neither gain error nor distortion. Each tap driver holds its gate open while any other tap is selected, so a gain change breaks before it makes.
 
-The amplifier and its compensation (pga_amp) are drawn from the kit's PCells by layout/pga_amp.py, with the input pair in common centroid and the mirror interdigitated. Every bench of the whole macro simulates pga_amp from its extraction, and the other blocks from their schematics.
+This is revision 2.0: revision 1 with the repairs of its design review, and every analog block drawn. Each block is drawn from the kit's PCells by a short script in layout/ and passes the kit's DRC and LVS in its own configuration. Every bench of the whole macro simulates the five analog blocks from their extraction, and the control logic's standard cells from the kit's SPICE netlists. The blocks are not yet assembled into one macro GDS with a LEF abstract, which is the next step of revision 2.
+
+| block | function | layout | picture |
+|---|---|---|---|
+| pga_amp | amplifier, compensation and clamp, 114.9 um by 71.3 um | layout/pga_amp.py | [doc/layout.png](doc/layout.png) |
+| pga_bias | cascoded mirror tree from ibias, power-down clamps | layout/pga_bias.py | [doc/pga_bias.png](doc/pga_bias.png) |
+| pga_ladder | 16 rppd units of 2 kohm and two dummies, taps on sense wires | layout/pga_ladder.py | [doc/pga_ladder.png](doc/pga_ladder.png) |
+| pga_tap | transmission gate and its interlocked driver, one a gain | layout/pga_tap.py | [doc/pga_tap.png](doc/pga_tap.png) |
+| pga_shift | latch-free level shifter, core domain to avdd, one a select and one for the enable | layout/pga_shift.py | [doc/pga_shift.png](doc/pga_shift.png) |
+| pga_ctrl | combinational decode of the gain and pd pins on dvdd | rtl/pga_ctrl.sv, stock OpenROAD flow | |
 
 ![Layout of pga_amp, 114.9 um by 71.3 um](doc/layout.png)
 
@@ -17,7 +26,7 @@ The amplifier and its compensation (pga_amp) are drawn from the kit's PCells by 
                 cascoded nmos mirror,    | pga_amp                   |
                 pd clamps                | M1/M2 pmos pair, M3/M4    |
  inp ----------------------------------->|(+)  M5/M6 output stage out|---+---> out, 5 pF
-                              fb ------->|(-)  Rc + Cc (cap_cmim)    |   |
+                              fb ------->|(-)  Rc + Cc, n2 clamp     |   |
                                ^         +---------------------------+   |
                                |                                         |
                  [pga_tap x5] Kelvin sense gates               [pga_ladder] 16 rppd units of 2 kohm
@@ -31,52 +40,67 @@ The amplifier and its compensation (pga_amp) are drawn from the kit's PCells by 
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source and the run that made it, with the phase margin at every gain and corner, the input and gain-1 output ranges, the settling times that the firmware must wait, the model's parameters and the gate overstress above 3.3 V.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source and the run that made it, with the phase margin at every gain and corner, the gain-1 range, the settling times that the firmware must wait, what an integrator needs at the pins, the model's parameters and the gate overstress above 3.3 V.
 
-Every figure below is from the CI run of `make test` on a clean clone of this revision, which ran `signoff run` on signoff/apatite_gain.toml and signoff/pga_amp.toml at the typical, slow and fast corners of the locked limits. Both ended in SIGNOFF PASS. The worst corner is named. pga_amp is its extraction in every row of the whole macro, and the blocks that are not drawn (bias, ladder, taps, shifters and the control logic's cells) are their schematics with estimated wire loads. Rows on one block alone say which netlist they judge.
+Every figure below is from the CI run of this revision, `.ci/run` on a clean clone on 2026-12-25 with 8 cores, which runs `make test`: pytest, then `signoff run` on every configuration in signoff/ at the typical, slow and fast corners of the locked limits. Each configuration ended in SIGNOFF PASS. The worst corner is named. In the whole macro's rows every analog block is its extraction (capacitance only) and the control logic's cells are the kit's SPICE netlists. Rows on one block alone say which netlist they judge.
 
 | row | limit | worst figure | at | netlist |
 |---|---|---|---|---|
-| THD, gain 4, 10 kHz, 2 Vpp (thd_g4_10k) | -70 dBc | -100.2 dBc | slow | extracted core |
-| settling of a 1 V step, gain 4, rising (settle_rise) | 1 us | 0.342 us | fast | extracted core |
-| settling of a 1 V step, gain 4, falling (settle_fall) | 1 us | 0.338 us | fast | extracted core |
-| phase margin, gain 1, 5 pF (pm_gain1) | 55 deg | 64.4 deg | fast | extracted core |
-| phase margin, lowest of the five gains (pm_all_gains) | 55 deg | 64.4 deg (gain 1) | fast | extracted core |
-| phase margin of the core alone as a follower (core_pm_unity) | 55 deg | 64.9 deg | fast | extracted core |
-| input noise, 100 kHz, gain 16 (noise_g16) | 25 nV/rtHz | 16.3 nV/rtHz | fast | extracted core |
-| wake-up, gain 4 (wake_g4) | 5 us | 0.587 us | tt | extracted core |
-| power-down current (ipd) | 1 uA | 0.101 uA | fast | extracted core |
-| active current (iactive) | 0.8 mA | 0.327 mA | tt | extracted core |
-| active current at every corner (iactive_all_corners) | 0.8 mA | 0.329 mA | fast | extracted core |
-| gain error, gains 1 to 16 (function) | 0.5 % | 0.151 % | fast | extracted core |
-| gain error, 10 mismatch samples (function_mismatch) | 0.5 % | 0.313 % | tt | extracted core |
-| input offset sigma, 30 samples (offset_sigma, stretch) | 1.5 mV | 0.78 mV | tt | extracted core |
-| THD, gain 4, 100 kHz (thd_g4_100k, stretch) | -60 dBc | -84.4 dBc | tt | extracted core |
-| model's gain-4 settling against the transistors' (model_agreement) | 15 % | 1.6 % | slow | model and extracted core |
-| gain-bandwidth fitted to the gain-4 loop (model_gbw) | 8.5 MHz at least | 11.3 MHz | fast | extracted core |
+| THD, gain 4, 10 kHz, 2 Vpp (thd_g4_10k) | -70 dBc | -100.4 dBc | slow | extracted blocks |
+| settling of a 1 V step, gain 4, rising (settle_rise) | 1 us | 0.348 us | fast | extracted blocks |
+| settling of a 1 V step, gain 4, falling (settle_fall) | 1 us | 0.344 us | fast | extracted blocks |
+| phase margin, gain 1, 5 pF (pm_gain1) | 55 deg | 64.5 deg | fast | extracted blocks |
+| phase margin, lowest of the five gains (pm_all_gains) | 55 deg | 64.5 deg (gain 1) | fast | extracted blocks |
+| phase margin of the core alone as a follower (core_pm_unity) | 55 deg | 64.9 deg | fast | extracted core, bias schematic |
+| input noise, 100 kHz, gain 16 (noise_g16) | 25 nV/rtHz | 16.4 nV/rtHz | fast | extracted blocks |
+| wake-up, gain 4 (wake_g4) | 5 us | 0.593 us | tt | extracted blocks |
+| power-down current (ipd) | 1 uA | 0.103 uA | fast | extracted blocks |
+| active current (iactive) | 0.8 mA | 0.343 mA | tt | extracted blocks |
+| active current at every corner (iactive_all_corners) | 0.8 mA | 0.345 mA | fast | extracted blocks |
+| gain error, gains 1 to 16 (function) | 0.5 % | 0.151 % | fast | extracted blocks |
+| gain error, 10 mismatch samples (function_mismatch) | 0.5 % | 0.343 % | tt | extracted blocks |
+| input offset sigma, 30 samples (offset_sigma, stretch) | 1.5 mV | 0.61 mV | tt | extracted blocks |
+| THD, gain 4, 100 kHz (thd_g4_100k, stretch) | -60 dBc | -84.1 dBc | tt | extracted blocks |
+| model's gain-4 settling against the transistors' (model_agreement) | 15 % | @@MA4@@ | model and extracted blocks |
+| the same at gain 2 and gain 16 (model_agreement_g2, model_agreement_g16) | 15 % | @@MA216@@ | model and extracted blocks |
+| gain-bandwidth fitted to the transistors' loop (model_gbw) | 8.5 MHz at least | @@GBW@@ | extracted blocks |
 | control logic's Icarus bench, RTL and netlist (ctrl_bench) | 0 | 0 failures | | RTL and synthesised netlist |
 | unknown outputs after reset (ctrl_reset) | 0 | 0 | | RTL and synthesised netlist |
 | routing and antenna violations of pga_ctrl (flow_violations) | 0 | 0 | | routed pga_ctrl |
 | setup and hold slack, slow, 5 % derate (flow_setup_slow, flow_hold_slow) | 0 ns at least | 5.13 ns, 0.595 ns | | routed pga_ctrl |
 | setup and hold slack, fast, 5 % derate (flow_setup_fast, flow_hold_fast) | 0 ns at least | 5.64 ns, 0.363 ns | | routed pga_ctrl |
-| input range above vcm + 0.5 V at gain 1 (input_range_2vpp) | 0 V at least | 0.494 V | slow | extracted core |
-| mirror inversion coefficient (mirror_inversion) | 10 at least | 12.7 | fast | extracted core |
-| output pole over the unity-gain frequency (output_pole) | 3 at least | 3.77 | fast | extracted core |
-| mirror pole over the unity-gain frequency (mirror_pole) | 5 at least | 8.34 | fast | extracted core |
-| open-loop gain with the ladder (a0_ladder) | 80 dB | 80.5 dB | fast | extracted core |
-| break before make at a gain change (gain_bbm) | 0 ns at least | 15.5 ns | slow | extracted core |
-| the same at 3.6 V avdd and 1.08 V dvdd, slow (gain_bbm_cold_high_avdd) | 0 ns at least | 12.0 ns | slow | extracted core |
-| highest select during the supply ramps (power_up_sel) | 0.2 V | 0.049 V | slow | extracted core |
-| avdd current after the supply ramps, powered down (power_up_ipd) | 1 uA | 0.012 uA | fast | extracted core |
-| tap gate on-resistance, 0.5 to 2.5 V (tap_ron) | 500 ohm | 361 ohm | slow | schematic (pga_tap alone) |
-| worst LU.b distance to a substrate tie (lub_max) | 20 um | 7.0 um | | drawn pga_amp |
-| wide-line spacing violations (wide_space) | 0 | 0 | | drawn pga_amp |
+| loop gain at 100 kHz at the stated gain-1 top against vcm (range_top_tt, _slow, _fast) | 1 dB | 0.37 dB | fast, 2.94 V | extracted blocks |
+| recovery from a clipped gain 16 to gain 1 at the stated top (recover_tt, _slow, _fast) | 1 us | 0.281 us | slow, 2.11 V | extracted blocks |
+| excursion of any inner node of the taps and shifters beyond a rail (rail_excursion) | 0.2 V | 0.142 V | fast | extracted blocks |
+| mirror inversion coefficient (mirror_inversion) | 10 at least | 12.5 | fast | extracted blocks |
+| output pole over the unity-gain frequency (output_pole) | 3 at least | 3.76 | fast | extracted blocks |
+| mirror pole over the unity-gain frequency (mirror_pole) | 5 at least | 8.34 | fast | extracted blocks |
+| open-loop gain with the ladder (a0_ladder) | 80 dB | 80.4 dB | fast | extracted blocks |
+| break before make at a gain change (gain_bbm) | 0 ns at least | 14.7 ns | slow | extracted blocks |
+| the same at 3.6 V avdd and 1.08 V dvdd, slow (gain_bbm_cold_high_avdd) | 0 ns at least | 11.5 ns | slow | extracted blocks |
+| a tap selected while another still is waits for its release (tap_wait) | 0 ns at least | 8.07 ns | tt | extracted pga_tap |
+| highest select during the supply ramps (power_up_sel) | 0.2 V | 0.063 V | slow | extracted blocks |
+| avdd current after the supply ramps, powered down (power_up_ipd) | 1 uA | 0.015 uA | fast | extracted blocks |
+| tap gate on-resistance, 0.5 to 2.5 V (tap_ron) | 500 ohm | 361 ohm | slow | extracted pga_tap |
+| gain-16 ratio error of the ladder (ladder_ratio_g16) | 0.02 % | 0.00015 % | slow | extracted pga_ladder |
+| tail and output-source currents of the bias tree against 40 and 240 uA (bias_tail_current, bias_output_current) | 2 % | 1.18 %, 0.73 % | slow, fast | extracted pga_bias |
+| shifter output after an avdd ramp without dvdd (shift_no_dvdd) | 0.1 V | 0.16 uV | fast | extracted pga_shift |
+| worst LU.b distance to a substrate tie (lub_max) | 20 um | 16.1 um | | the five drawn blocks |
+| wide-line spacing violations (wide_space) | 0 | 0 | | the five drawn blocks |
 
-The four planted faults are each caught in the same run: a tap driver's pmos on the select (gain_bbm), a missing via on the mirror's gate (LVS of pga_amp), the highest gain bit winning in pga_ctrl (ctrl_bench) and a miscounted tail mirror in pga_bias (model_gbw).
+The three planted faults are each caught in the same run: the pmos pass device of a drawn tap wired to its own select (tap_wait), the highest gain bit winning in pga_ctrl (ctrl_bench) and a miscounted tail mirror in the drawn pga_bias (model_gbw). The block configurations carry faults of their own: a short foot unit in the drawn ladder (ladder_ratio_g16 in signoff/pga_ladder.toml), the same miscounted tail mirror (bias_tail_current in signoff/pga_bias.toml) and a missing via on the mirror's gate in pga_amp (LVS in signoff/pga_amp.toml).
 
-pga_amp also passes the kit's DRC and LVS in signoff/pga_amp.toml, whose core_loop bench takes pga_bias as a plain SPICE include because the bias block is not drawn. The measured pole positions at each corner are in doc/poles.rst. The output spectrum below is from the thd bench at the typical corner with pga_amp extracted (`signoff sim signoff/apatite_gain.toml thd --corner tt`, -102.5 dBc).
+pga_amp's configuration keeps the locked row core_pm_unity, whose core_loop bench takes pga_bias as a plain SPICE include because the bias block only sets its DC bias there. The measured pole positions at each corner are in doc/poles.rst. The output spectrum below is from the thd bench at the typical corner with every block extracted (`make sim`).
 
 ![Output spectrum at gain 4, 10 kHz, 2 Vpp, typical corner](doc/spectrum_tt.png)
+
+## Checks not run
+
+- The kit's DRC runs without its antenna and density rules, as signoff's notes say for every drawn block.
+- Every extraction is capacitance only. Wire resistance is not extracted, so the ladder's sense and force wires and the vcm path add no resistance in the simulations.
+- The lock comparison (`signoff lock`, and the lock check inside `signoff run`) compares the locked limits only where the locked files lie beside the project. On a clone without them that check has nothing to compare.
+- Mismatch is simulated at the typical corner only, in the function_mismatch (10 samples) and offset_sigma (30 samples) rows, because the kit's mismatch models are drawn there.
+- The blocks are not assembled, so no figure includes the wiring between them beyond the estimated loads of spice/apatite_gain.spice.
 
 ## Ports
 
@@ -91,71 +115,50 @@ pga_amp also passes the kit's DRC and LVS in signoff/pga_amp.toml, whose core_lo
 | gain0 to gain4 | input | core | one-hot gain select, gainK selects gain 2^K, gain 1 when none is set |
 | pd | input | core | power-down, active high |
 
-When more than one gain pin is set, the lowest set bit wins. In power-down every tap gate is open, every bias node is clamped to its rail and the output floats to vcm through the ladder. A low pd input and a missing dvdd both give that state, so the macro comes up powered down whatever order the supplies rise in. The register that drives pd must reset to 1.
+When more than one gain pin is set, the lowest set bit wins. In power-down every tap gate is open, every bias node is clamped to its rail and the output floats to vcm through the ladder. A high pd input or a missing dvdd gives that state, so the macro comes up powered down whatever order the supplies rise in. The register that drives pd must reset to 1. The datasheet's "Integrating the macro" section gives the pins' capacitance, the allowed skew between gain pins, the ibias compliance, the vcm source impedance and the current of each supply pin.
 
 ## Using the project
 
 You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice, Yosys, KLayout's Python module, Magic and Netgen, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
-make layout       # draw pga_amp into build/layout/pga_amp.gds
-make sim          # func and thd benches at the typical corner, spectrum in build/spectrum_tt.png
+make layout       # draw every block into build/layout/NAME.gds
+make sim          # func and thd benches at the typical corner, nominal run only, spectrum in build/spectrum_tt.png
 make test         # pytest, then signoff run on every configuration in signoff/
+make pytest       # the unit tests alone
 make size-amp     # print the sizing script's table, each line with its equation
 make ctrl-bench   # Icarus benches of pga_ctrl on the RTL and the netlist
 make flow         # stock OpenROAD flow on pga_ctrl, into build/flow
 make model        # compile the Verilog-A model to build/model/apatite_gain.osdi
 ```
 
-The datasheet, doc/datasheet.rst, gives every figure with its source and run. Its curves and records come from make targets outside CI, each of which writes its committed result:
+The datasheet's curves and records come from make targets outside CI, each of which writes its committed result. The run times are those of the runs whose results are committed, on 8 cores shared with other work.
 
 | target | result | run time |
 |---|---|---|
-| `make thd-sweep` | THD of the model at every gain, 1 to 200 kHz, at the three corners, records/thd_model.txt and doc/thd_model.png | 11 min |
-| `make settling-record` | wake-up and gain-change settling at every gain and corner, records/settling.txt | 9 min |
-| `make gain1-range` | the gain-1 output range that recovers from overload, records/gain1_range.txt | 16 min |
-| `make datasheet-plots` | loop gain and the gain-4 step at the fast corner, doc/loop_gain.png and doc/step_g4.png, the model's step beside the transistors' | 2 min |
-| `make overstress` | gate voltages of every hv device at 3.6 V, fast, records/overstress.txt | 20 s |
+| `make gain1-top` | the top of the gain-1 range from the tail's saturation margin, schematic, records/gain1_top.txt | @@T_TOP@@ |
+| `make vcm-source` | gain at 16 against the vcm pin and against its source, records/vcm_source.txt | @@T_VCM@@ |
+| `make settling-record` | wake-up and gain-change settling at every gain and corner, records/settling.txt | @@T_SET@@ |
+| `make gain1-range` | the gain-1 range in which wake-up, a step and a change from a clipped gain 16 settle within 1 us, records/gain1_range.txt | @@T_RANGE@@ |
+| `make gain2-swing` | gain 2 at 2 Vpp, slow, schematic, THD and the tail's margin, records/gain2_swing.txt | @@T_SWING@@ |
+| `make overstress` | gate voltages of every hv device at 3.6 V, fast, schematic, records/overstress.txt | 20 s |
+| `make thd-sweep` | THD of the model at every gain, 1 to 200 kHz, at the three corners, records/thd_model.txt and doc/thd_model.png | @@T_SWEEP@@ |
+| `make datasheet-plots` | loop gain and the gain-4 step at the fast corner, doc/loop_gain.png and doc/step_g4.png, the model's step beside the transistors' | @@T_PLOTS@@ |
 | `make datasheet-tables` | the datasheet's tables from the last `signoff run` | 1 s |
+| `make layout-png` | the block pictures in doc/ from the GDS | 10 s |
 
-The sizing script reads sizing/targets.toml and the device tables in sizing/tables/, which `make device-tables` regenerates with ngspice. A test holds every size in spice/pga_amp.spice and spice/pga_bias.spice to the script's output, so a change of target must be carried into the netlists by hand. `make layout-png` writes doc/layout.png from the GDS.
+The sizing script reads sizing/targets.toml and the device tables in sizing/tables/, which `make device-tables` regenerates with ngspice. A test holds every size in spice/pga_amp.spice and spice/pga_bias.spice to the script's output, so a change of target must be carried into the netlists by hand.
 
-`make crossings` runs the block benches and the func, wake, pd, gain_change and supply_order benches at six corners beyond the locked three (ss and sf at 3.6 V and -40 C with dvdd at 1.08 V, ff and fs at 3.0 V and 105 C, and the passives at the opposite corner of the devices). It is not part of CI. Its table is written to build/crossings/spec/table.md, and the results of its last run are in doc/crossings.rst. `make gain2-swing` runs gain 2 at 2 Vpp and 10 kHz at the slow corner on the schematic and writes THD and the tail's saturation margin to records/gain2_swing.txt (-98.2 dBc and 0.112 V in the committed record).
+`make crossings` runs the block benches and the func, wake, pd, gain_change and supply_order benches at six corners beyond the locked three (ss and sf at 3.6 V and -40 C with dvdd at 1.08 V, ff and fs at 3.0 V and 105 C, and the passives at the opposite corner of the devices). It is not part of CI, and doc/crossings.rst holds the results of its last run, which was made on revision 1.
 
-Everything that is not met or not built yet is listed in signoff/pending, which CI prints. The review of the plan and of the first circuit, and the failures met while building the macro, are kept in doc/design_review.rst and doc/failures.rst.
+Everything that is not met or not built yet is listed in signoff/pending, which CI prints. The reviews of the plan, of the first circuit and of revision 1 are kept in doc/design_review.rst, and the failures met while building the macro in doc/failures.rst.
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.spice and the pin fixture, or instantiates the blocks it needs. The run times below were taken with `signoff sim signoff/apatite_gain.toml BENCH --corner tt -j 1 --samples 0`, four benches at a time on 8 cores, with pga_amp extracted. Each is one run at the typical corner and includes the tool's own start-up.
+Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.spice and the pin fixture, or instantiates the blocks it needs. The run times below are those of each bench's run at the typical corner in the CI run, read from its run folder, with signoff running up to eight simulations at a time on 8 cores.
 
-| bench | measures | run time |
-|---|---|---|
-| func | gain error of gains 1 to 16, an invalid code and two bits set, through the logic | 56 s |
-| thd | THD at gain 4, 10 kHz, 2 Vpp, coherent FFT in scripts/thd.py | 25 s |
-| thd_hf | THD at gain 4, 100 kHz | 54 s |
-| step | settling of 1 V output steps at gain 4, band of 1 mV | 21 s |
-| loop | Tian probe at the inverting input, gains 1 to 16 | 13 s |
-| noise | .noise at gain 16, input referred at 100 kHz | 3.9 s |
-| wake | settling after pd is released at the pin, gain 4 | 30 s |
-| pd | avdd and dvdd current in power-down, averaged over 10 us | 7.9 s |
-| supply | active avdd and dvdd current | 4.5 s |
-| offset | output offset at gain 16 divided by 16, one mismatch sample a run | 4.3 s |
-| amp_tb | open-loop gain of pga_amp with pga_bias and the ladder | 4.2 s |
-| amp_poles | mirror inversion, unity-gain frequency, output and mirror poles of pga_amp | 5.1 s |
-| ctrl_spice | synthesised pga_ctrl on the cells' transistors over every input code | 12 s |
-| shift_tb | shifter delays, currents and its state after an avdd ramp without dvdd | 1.3 s |
-| tap_tb | tap gate on-resistance and its break and make times | 2.8 s |
-| fb_cap | capacitance at the inverting input and the feedback pole at gain 2 | 5.5 s |
-| gain_change | shortest break before make over ten gain changes at the pins | 103 s |
-| supply_order | selects, enable and avdd current over an avdd ramp, then a dvdd ramp | 12 s |
-| rules | LU.b and wide-line spacing on the drawn pga_amp, scripts/rule_check.py | 1.5 s |
-| core_loop | phase margin of pga_amp alone as a follower (signoff/pga_amp.toml) | 3 s for its three corners together, in CI |
-| ctrl | Icarus bench of pga_ctrl against a reference decode over all 64 codes, on the RTL and the synthesised netlist | 1 s |
-| ctrl_reset | Icarus test with pd high and the gain pins unknown, counting unknown outputs, on the RTL and the netlist | 1 s |
-| flow | the stock OpenROAD flow on pga_ctrl, then route, antenna and slack checks at slow and fast with a 5 % derate, scripts/flow.py | 55 s on 2 cores |
-| model | the model's parameters from pga_amp with pga_bias and the ladder and from the macro's THD at gain 4, 100 kHz, then the gain-4 step of the macro and of the model, scripts/model_bench.py | 100 s |
-| range | two DC sweeps at gain 1 from vcm to each rail, the input range and the gain-1 output range | 16 s |
+@@BENCH_TABLE@@
 
 Every bench run fails when ngspice has fallen back to a transient operating point, which it does when gmin and source stepping both fail, because such a run can start from a wrong state. The check is scripts/op_check.py, or the bench's own post script.
 
-The whole CI run, installs and both configurations included, took about 10 minutes on 8 cores.
+@@CI_TIME@@
