@@ -235,12 +235,12 @@ The worst figure of the three corners is given, with its limit where the specifi
      - thd_hf
    * - THD, gain 4, 100 kHz, 2 Vpp, every corner
      -
-     - @@THD100_WORST@@
-     - @@THD100_AT@@
-     - model
+     - -82.5 dBc
+     - fast
+     - model (its transistors' run of the thd_hf deck)
    * - Settling of a 1 V step to 0.1 %, gain 4, rising
      - 1 us
-     - 0.348 us
+     - 0.3475 us
      - fast
      - step
    * - Settling of a 1 V step to 0.1 %, gain 4, falling
@@ -285,7 +285,7 @@ The worst figure of the three corners is given, with its limit where the specifi
      - supply
    * - Gain error, gains 1 to 16
      - 0.5 %
-     - 0.151 %
+     - 0.153 %
      - fast
      - func
    * - Gain error, 10 mismatch samples
@@ -305,13 +305,13 @@ The worst figure of the three corners is given, with its limit where the specifi
      - amp_tb
    * - Gain-bandwidth, fitted to the transistors' loop
      - 8.5 MHz at least
-     - @@GBW_WORST@@
-     - @@GBW_AT@@
+     - 11.15 MHz
+     - fast
      - model
    * - Model's settling against the transistors', gains 2, 4 and 16
      - 15 %
-     - @@MA_WORST@@
-     - @@MA_AT@@
+     - 6.58 % (gain 2)
+     - fast
      - model
    * - Recovery from a clipped gain 16 to gain 1 at the stated top
      - 1 us
@@ -339,14 +339,38 @@ Phase margin
 
 Phase margin is taken with a Tian probe at the amplifier's inverting input, with the 5 pF load, on the extracted blocks in CI.
 
-@@MARGIN_TABLE@@
+.. list-table:: Phase margin with 5 pF (deg)
+   :header-rows: 1
 
 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~
 
 From the extracted blocks in CI. The low end of the gain-1 range is the lowest input, in a slow DC sweep down from vcm at gain 1, at which out - inp stays within 1 mV of its value at vcm. The top of the range is stated below.
 
-@@CORNER_TABLE@@
+   * - Gain
+     - tt
+     - slow
+     - fast
+   * - 1
+     - 68.3
+     - 71.7
+     - 64.5
+   * - 2
+     - 67.3
+     - 67.1
+     - 67.1
+   * - 4
+     - 78.9
+     - 78.9
+     - 78.8
+   * - 8
+     - 85.1
+     - 85.1
+     - 84.9
+   * - 16
+     - 87.8
+     - 87.8
+     - 87.7
 
 Gain-1 range
 ~~~~~~~~~~~~
@@ -403,11 +427,83 @@ The model's output-stage terms are fitted at each corner to the transistors' har
 Behavioural model
 -----------------
 
-model/apatite_gain.va is a continuous-time Verilog-A model (module apatite_gain_va) for OpenVAF, with the macro's pins in the order of its SPICE subcircuit. @@MODEL_COVERS@@ It models no noise, offset, supply current, vcm current or recovery from clipping. The ladder's current in the vcm pin is not modelled, so the model's gain against the vcm source is exact where the transistors' is lower (see Integrating the macro). ``make model`` compiles it to build/model/apatite_gain.osdi. In ngspice, load the OSDI file with ``pre_osdi``, name the instance with N and give it a ``.model`` card of the module's name.
+model/apatite_gain.va is a continuous-time Verilog-A model (module apatite_gain_va) for OpenVAF, with the macro's pins in the order of its SPICE subcircuit. It covers finite gain and gain-bandwidth with the dominant pole and the amplifier's second pole, the pole of the feedback network at the inverting input, which follows the selected gain (the ladder's resistance at the tap times the capacitance there), slew as a tanh limit on the current into the compensation node, output swing as a smooth clamp below avdd and above avss, the five gains as pga_ctrl decodes the pins, a wake-up state driven by pd, a third-order term of the open loop's DC transfer, and second- and third-order terms of the output stage after the dominant pole, which set the distortion above a few kHz. It models no noise, offset, supply current, vcm current or recovery from clipping. The ladder's current in the vcm pin is not modelled, so the model's gain against the vcm source is exact where the transistors' is lower (see Integrating the macro). ``make model`` compiles it to build/model/apatite_gain.osdi. In ngspice, load the OSDI file with ``pre_osdi``, name the instance with N and give it a ``.model`` card of the module's name.
 
 The model bench (CI, ``model``) extracts the parameters from the transistors at each corner. It then steps the model by 1 V at the output at gains 1, 2, 4, 8 and 16 with the configuration's own simulator options (gear, reltol 1e-4), and the transistors at gains 2, 4 and 16, and compares their settling times to 1 mV. The specification bounds the difference at gain 4 by 15 %, and the project holds gains 2 and 16 to the same bound.
 
-@@MODEL_TABLE@@
+.. list-table:: Model parameters and steps in CI (``model`` bench), settling to 1 mV of a 1 V output step
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - DC gain a0 (fit to the gain-4 DC sweep)
+     - 83.1 dB
+     - 85.1 dB
+     - 80.6 dB
+   * - Gain-bandwidth gbw (fit to the macro's loop at gains 2 and 4)
+     - 11.97 MHz
+     - 12.80 MHz
+     - 11.15 MHz
+   * - Second pole p2 of the amplifier (same fit)
+     - 19.3 MHz
+     - 21.1 MHz
+     - 17.3 MHz
+   * - Capacitance at the inverting input cfb, with rladder of 32 kohm (same fit)
+     - 0.374 pF
+     - 0.383 pF
+     - 0.373 pF
+   * - Slew rate, rising and falling
+     - 9.9, 10.6 V/us
+     - 9.2, 10.1 V/us
+     - 10.7, 10.9 V/us
+   * - Output swing limit from avss and from avdd
+     - 31, 39 mV
+     - 24, 30 mV
+     - 42, 54 mV
+   * - Wake-up time constant
+     - 0.298 us
+     - 0.315 us
+     - 0.277 us
+   * - DC cubic a3
+     - 0.054 /V2
+     - 0.077 /V2
+     - 0.046 /V2
+   * - Output stage a2_out and a3_out
+     - 1.56e-3 /V, 1.77e-3 /V2
+     - 1.13e-3 /V, 2.94e-3 /V2
+     - 1.87e-3 /V, 1.58e-3 /V2
+   * - Gain-2 step, transistors, rising and falling
+     - 0.1965, 0.1865 us
+     - 0.2035, 0.1925 us
+     - 0.1935, 0.1825 us
+   * - Gain-2 step, model
+     - 0.1935, 0.1875 us
+     - 0.1925, 0.1845 us
+     - 0.1965, 0.1945 us
+   * - Gain-4 step, transistors
+     - 0.3345, 0.3295 us
+     - 0.3235, 0.3175 us
+     - 0.3475, 0.3435 us
+   * - Gain-4 step, model
+     - 0.3265, 0.3215 us
+     - 0.3145, 0.3075 us
+     - 0.3405, 0.3375 us
+   * - Gain-16 step, transistors
+     - 1.3975, 1.3975 us
+     - 1.3125, 1.3125 us
+     - 1.4935, 1.4925 us
+   * - Gain-16 step, model
+     - 1.4215, 1.4175 us
+     - 1.3345, 1.3305 us
+     - 1.5195, 1.5155 us
+   * - Difference at gains 2, 4 and 16, worse edge
+     - 1.5, 2.4, 1.7 %
+     - 5.4, 3.1, 1.7 %
+     - 6.6, 2.0, 1.7 %
+
+The model's gain-1 and gain-8 steps run in the same bench at every corner without a comparison. The poles are fitted at gains 2 and 4 and were not checked against the macro's loop at gain 1, so treat the model's gain-1 step as approximate.
 
 Control logic
 -------------

@@ -181,7 +181,7 @@ Revision 1 was simulated at tt, slow and fast with the core extracted and the ot
      - The Verilog-A model stopped with "timestep too small" on a 1 V step at gain 16 at the kit's reltol of 1e-4, and its agreement with the transistors was checked at gain 4 only.
      - the model fails in an integrator's top-level run
      - The model bench steps the model at every gain with the configuration's own options (gear, reltol 1e-4), and compares the gain-2, gain-4 and gain-16 steps with the transistors'. The review's failing deck was not at hand, so its cause was not found. Besides the bench's own runs, its gain-16 model deck also ran at tt without the 2 ns maximum step and with 0.1 ns edges.
-     - model_agreement, model_agreement_g2 and model_agreement_g16 rows, at most 15 %: @@MODEL_AGREEMENT@@
+     - model_agreement, model_agreement_g2 and model_agreement_g16 rows, at most 15 %: 3.15, 6.58 and 1.74 % at their worst corners (slow, fast, fast). Every gain's step of the model ran at the configuration's options at every corner.
    * - 29
      - The ladder returns its current through the vcm pin. Gain is defined from the pin, but against the vcm source it is 2.3 % low at gain 16 through the bench's own 50 ohm.
      - system gain error when the ADC references the source

@@ -70,7 +70,7 @@ Fast output caught on the next step edge
    The step measurement ended each edge's window at the midpoint of the next source edge. The model's output follows its input within a few ns, so it had already left the band there and was reported as never settled. Each window now ends where the source leaves its plateau. The transistors' gain-4 step at tt gives 0.3275 and 0.3235 us either way.
 
 Model slow against the transistors
-   The first model took its gain-bandwidth and second pole from the open loop of pga_amp, and its gain-4 step settled 8.6 to 13 % slower than the transistors' at the three corners, because the fit missed the pole of the feedback network at gain 4. The two poles are now fitted to the gain-4 loop from a Tian probe, and the model agrees within 1.5 %.
+   The first model took its gain-bandwidth and second pole from the open loop of pga_amp, and its gain-4 step settled 8.6 to 13 % slower than the transistors' at the three corners, because the fit missed the pole of the feedback network at gain 4. The two poles were then fitted to the gain-4 loop from a Tian probe, which brought the gain-4 agreement within 1.5 %.
 
 Distortion floor of the model's sweep
    With gear integration at 256 points a period, the THD sweep of the model read a floor near -104 dBc, above the model's own distortion at low gain. The sweep runs with trapezoidal integration at 1024 points a period, and its record prints the floor at each corner and tone.
@@ -122,3 +122,12 @@ Gain-1 top judged by the DC loop gain
 
 Operating point of the schematic at slow
    After the clamp was added, the gain1_top deck at slow on the schematic failed gmin and source stepping and fell back to a transient operating point, which the post script refuses. A nodeset of the output at mid-rail lets source stepping converge.
+
+Model's gain-2 step short at slow
+   With the gain-2 and gain-16 steps added to the model bench, the model's gain-2 step at slow settled in 0.1615 and 0.1735 us against the transistors' 0.2035 and 0.1925 us, 20.6 % apart. The transistors overshot by 2.17 mV, past the 1 mV band, and the model by 0.88 mV. Its second pole had been fitted to the gain-4 loop, so it held the feedback network's pole at gain 4, where the ladder's resistance at the tap is 6 kohm, against 8 kohm at gain 2. The model now has a feedback pole of its own, the ladder's resistance at the selected tap times a capacitance cfb, and the bench fits gbw, p2 and cfb to the whole macro's loop at gains 2 and 4. A first form, a time constant times the derivative of the node, stopped the model's THD deck at about 80 ps with "timestep too small" even with cfb at 0, because OpenVAF added the derivative as an unknown. The pole is now a branch resistance onto cfb, which also keeps the capacitor's voltage continuous at a gain change.
+
+gain1-range stopped at tt
+   The recorded gain-1 range search at tt stopped with "timestep too small" at the change to gain 16 of its 26th level, 2.95 V, with trouble at the pd pin. The same level run alone converged, so the failure depended on the 25 runs before it. With the gain pins moved by 20 ns edges at the bench buffers' inputs, or with a 5 ns maximum step, all 26 levels ran. The deck now uses the 20 ns edges.
+
+Fault builds that shared a temporary file
+   Two planted faults rebuild the layout, and signoff builds them in parallel. The tap fault's build failed once, because the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and removes it after loading, so the second drawing found the first one's file gone. layout/kit.py now loads the library with a temporary folder of its own process.

@@ -1,14 +1,24 @@
 # Drawing with the kit's PCells
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
+
+# Load the kit's PCell library with a temporary folder of this process's own,
+# because it writes and removes fixed file names in the temporary folder, which
+# drawings run in parallel would share.
+own_temp = tempfile.mkdtemp(prefix="pga-kit-")
+tempfile.tempdir = own_temp
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+tempfile.tempdir = None
+shutil.rmtree(own_temp, ignore_errors=True)
 
 LAYERS = {
     "Activ": (1, 0), "pSD": (14, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),

@@ -126,13 +126,13 @@ def main(argv=None):
              f"--corners {' '.join(arguments.corners)} --runs {arguments.runs} --record {arguments.record}",
              "# THD in dBc of the Verilog-A model, harmonics 2 to 9, coherent FFT of 4 periods at 1024 samples a period",
              f"# output {2 * OUTPUT_AMPLITUDE:g} Vpp at gains 2 to 16, {2 * GAIN1_AMPLITUDE:g} Vpp at gain 1, "
-             "because the usable gain-1 range at 3.0 V, slow ends at 2.2 V (make gain1-range)",
+             "because the gain-1 range at 3.0 V, slow ends at 2.11 V (make gain1-top)",
              "# model distortion: the DC cubic a3 of the open loop, fitted to a DC sweep at gain 4, and the output stage's "
              "a2_out and a3_out after the dominant pole,",
              "# fitted by the model bench to the transistors' HD2 and the rest of their THD at gain 4, 100 kHz, 2 Vpp (thd_hf deck), "
              "so the 10 kHz rows check a point the fit did not use",
              "# model parameters from the model bench at the same corner, transistors from the thd and thd_hf decks "
-             "(extracted core)"]
+             "(extracted blocks)"]
 
     for corner in arguments.corners:
         # Extract the parameters at the corner

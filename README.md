@@ -47,7 +47,7 @@ Every figure below is from the CI run of this revision, `.ci/run` on a clean clo
 | row | limit | worst figure | at | netlist |
 |---|---|---|---|---|
 | THD, gain 4, 10 kHz, 2 Vpp (thd_g4_10k) | -70 dBc | -100.4 dBc | slow | extracted blocks |
-| settling of a 1 V step, gain 4, rising (settle_rise) | 1 us | 0.348 us | fast | extracted blocks |
+| settling of a 1 V step, gain 4, rising (settle_rise) | 1 us | 0.3475 us | fast | extracted blocks |
 | settling of a 1 V step, gain 4, falling (settle_fall) | 1 us | 0.344 us | fast | extracted blocks |
 | phase margin, gain 1, 5 pF (pm_gain1) | 55 deg | 64.5 deg | fast | extracted blocks |
 | phase margin, lowest of the five gains (pm_all_gains) | 55 deg | 64.5 deg (gain 1) | fast | extracted blocks |
@@ -57,13 +57,13 @@ Every figure below is from the CI run of this revision, `.ci/run` on a clean clo
 | power-down current (ipd) | 1 uA | 0.103 uA | fast | extracted blocks |
 | active current (iactive) | 0.8 mA | 0.343 mA | tt | extracted blocks |
 | active current at every corner (iactive_all_corners) | 0.8 mA | 0.345 mA | fast | extracted blocks |
-| gain error, gains 1 to 16 (function) | 0.5 % | 0.151 % | fast | extracted blocks |
+| gain error, gains 1 to 16 (function) | 0.5 % | 0.153 % | fast | extracted blocks |
 | gain error, 10 mismatch samples (function_mismatch) | 0.5 % | 0.343 % | tt | extracted blocks |
 | input offset sigma, 30 samples (offset_sigma, stretch) | 1.5 mV | 0.61 mV | tt | extracted blocks |
 | THD, gain 4, 100 kHz (thd_g4_100k, stretch) | -60 dBc | -84.1 dBc | tt | extracted blocks |
-| model's gain-4 settling against the transistors' (model_agreement) | 15 % | @@MA4@@ | model and extracted blocks |
-| the same at gain 2 and gain 16 (model_agreement_g2, model_agreement_g16) | 15 % | @@MA216@@ | model and extracted blocks |
-| gain-bandwidth fitted to the transistors' loop (model_gbw) | 8.5 MHz at least | @@GBW@@ | extracted blocks |
+| model's gain-4 settling against the transistors' (model_agreement) | 15 % | 3.15 % | slow | model and extracted blocks |
+| the same at gain 2 and gain 16 (model_agreement_g2, model_agreement_g16) | 15 % | 6.58 %, 1.74 % | fast, fast | model and extracted blocks |
+| gain-bandwidth fitted to the transistors' loop at gains 2 and 4 (model_gbw) | 8.5 MHz at least | 11.15 MHz | fast | extracted blocks |
 | control logic's Icarus bench, RTL and netlist (ctrl_bench) | 0 | 0 failures | | RTL and synthesised netlist |
 | unknown outputs after reset (ctrl_reset) | 0 | 0 | | RTL and synthesised netlist |
 | routing and antenna violations of pga_ctrl (flow_violations) | 0 | 0 | | routed pga_ctrl |
@@ -136,11 +136,11 @@ The datasheet's curves and records come from make targets outside CI, each of wh
 
 | target | result | run time |
 |---|---|---|
-| `make gain1-top` | the top of the gain-1 range from the tail's saturation margin, schematic, records/gain1_top.txt | @@T_TOP@@ |
-| `make vcm-source` | gain at 16 against the vcm pin and against its source, records/vcm_source.txt | @@T_VCM@@ |
-| `make settling-record` | wake-up and gain-change settling at every gain and corner, records/settling.txt | @@T_SET@@ |
+| `make gain1-top` | the top of the gain-1 range from the tail's saturation margin, schematic, records/gain1_top.txt | 8 s |
+| `make vcm-source` | gain at 16 against the vcm pin and against its source, records/vcm_source.txt | 10 s |
+| `make settling-record` | wake-up and gain-change settling at every gain and corner, records/settling.txt | 9.3 min |
 | `make gain1-range` | the gain-1 range in which wake-up, a step and a change from a clipped gain 16 settle within 1 us, records/gain1_range.txt | @@T_RANGE@@ |
-| `make gain2-swing` | gain 2 at 2 Vpp, slow, schematic, THD and the tail's margin, records/gain2_swing.txt | @@T_SWING@@ |
+| `make gain2-swing` | gain 2 at 2 Vpp, slow, schematic, THD and the tail's margin, records/gain2_swing.txt | 19 s |
 | `make overstress` | gate voltages of every hv device at 3.6 V, fast, schematic, records/overstress.txt | 20 s |
 | `make thd-sweep` | THD of the model at every gain, 1 to 200 kHz, at the three corners, records/thd_model.txt and doc/thd_model.png | @@T_SWEEP@@ |
 | `make datasheet-plots` | loop gain and the gain-4 step at the fast corner, doc/loop_gain.png and doc/step_g4.png, the model's step beside the transistors' | @@T_PLOTS@@ |
