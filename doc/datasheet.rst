@@ -401,7 +401,27 @@ Two rows of CI hold the stated tops. The loop gain at 100 kHz, which follows the
 
 A recorded search (``make gain1-range``, records/gain1_range.txt) steps the input outwards from vcm in 50 mV steps and finds the levels at which the release of pd, an input step from vcm and a change from a clipped gain 16 each settle to 1 mV within 1 us.
 
-@@GAIN1_RANGE_TABLE@@
+.. list-table:: Gain-1 levels that settle within 1 us (extracted blocks, ``make gain1-range``)
+   :header-rows: 1
+
+   * - Corner
+     - DC range
+     - Levels that settle
+     - First failure above them
+   * - tt
+     - 0.404 to 2.958 V
+     - 0.450 to 2.650 V
+     - 2.700 V, change from gain 16 settles in 1.085 us
+   * - slow
+     - 0.315 to 2.496 V
+     - 0.350 to 2.200 V
+     - 2.250 V, change from gain 16 settles in 1.133 us
+   * - fast
+     - 0.522 to 3.373 V
+     - 0.550 to 3.150 V
+     - 3.200 V, change from gain 16 settles in 1.135 us
+
+The top of these levels lies above the stated top at every corner, because the search asks only for settling within 1 us. Above the stated top the tail has left saturation, and the distortion and the recovery time rise there, so the stated range is the one to use.
 
 Keep the gain-1 input within the stated range, for example 1 Vpp about vcm, which fits every corner.
 
