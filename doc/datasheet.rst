@@ -421,7 +421,7 @@ A recorded search (``make gain1-range``, records/gain1_range.txt) steps the inpu
      - 0.550 to 3.150 V
      - 3.200 V, change from gain 16 settles in 1.135 us
 
-The top of these levels lies above the stated top at every corner, because the search asks only for settling within 1 us. Above the stated top the tail has left saturation, and the distortion and the recovery time rise there, so the stated range is the one to use.
+The top of these levels lies above the stated top at every corner, because the search asks only for settling within 1 us. Above the stated top the tail has left saturation and the pair's current falls, so the stated range is the one to use.
 
 Keep the gain-1 input within the stated range, for example 1 Vpp about vcm, which fits every corner.
 

@@ -131,3 +131,6 @@ gain1-range stopped at tt
 
 Fault builds that shared a temporary file
    Two planted faults rebuild the layout, and signoff builds them in parallel. The tap fault's build failed once, because the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and removes it after loading, so the second drawing found the first one's file gone. layout/kit.py now loads the library with a temporary folder of its own process.
+
+Model's THD sweep stopped at gain 1
+   After the feedback pole was added, four of the model's gain-1 points in ``make thd-sweep`` (tt at 10 and 100 kHz, slow at 5 kHz, fast at 20 kHz) stopped with "timestep too small" under trapezoidal integration at reltol 1e-7. At gain 1 the pole's resistance is zero, and the capacitor on that branch rang from step to step. The capacitor now leaves the model at gain 1, smoothly in the feedback factor, and the three failing decks run.

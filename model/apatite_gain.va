@@ -46,7 +46,7 @@ module apatite_gain_va(avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain
     parameter real rbias = 100e3 from (0:inf);
 
     real wu, wp2, half, vo, hi, lo, ve, knee, drive, awake, enable, swing, stage;
-    real b0, b1, b2, b3, b4, beta, rfb;
+    real b0, b1, b2, b3, b4, beta, rfb, keep;
 
     analog function real softplus;
         input x;
@@ -100,10 +100,13 @@ module apatite_gain_va(avdd, avss, dvdd, dvss, inp, vcm, ibias, out, gain0, gain
         // and cfb keeps its charge when the gain changes. A time constant multiplying ddt()
         // makes OpenVAF add the derivative as an unknown, and the THD deck's trap run then
         // stops with a timestep too small.
+        // At gain 1 the capacitor leaves, because a capacitor on the zero-resistance branch
+        // rings under trapezoidal integration and stops the THD sweep's tight runs at gain 1.
         rfb = rladder * beta * (1 - beta);
+        keep = (1 - beta) / (1 - beta + 1e-9);
         V(thevenin) <+ beta * V(out, vcm);
         V(thevenin, sense) <+ rfb * I(thevenin, sense);
-        I(sense) <+ ddt(cfb * V(sense));
+        I(sense) <+ ddt(keep * cfb * V(sense));
 
         // Error voltage with the cubic term
         // The output stage's cubic is part of the DC cubic a3, so only the rest of a3 is placed here.
