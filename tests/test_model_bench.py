@@ -26,6 +26,14 @@ def settings(tmp_path):
             "cells": str(tmp_path / "stdcells.spice")}
 
 
+def edited_bench(monkeypatch, tmp_path, name, edit):
+    """Point the bench script at a copy of benches/ with one deck edited."""
+    (tmp_path / "benches").mkdir()
+    text = (ROOT / "benches" / name).read_text()
+    (tmp_path / "benches" / name).write_text(edit(text))
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+
+
 def test_thd_tone_reads_the_bench(project_root):
     amplitude, tone = model_bench.thd_tone()
     print(f"  {amplitude:g} V at {tone:g} Hz")
@@ -67,19 +75,14 @@ def test_loop_deck_sweeps_the_fitted_gains_on_the_transistors(project_root, tmp_
 
 
 def test_loop_deck_refuses_a_bench_without_its_gain_loop(project_root, monkeypatch, tmp_path):
-    (tmp_path / "benches").mkdir()
-    text = (ROOT / "benches" / "loop.sp").read_text()
-    (tmp_path / "benches" / "loop.sp").write_text(re.sub(r"^foreach .*$", "", text, flags=re.MULTILINE))
-    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    edited_bench(monkeypatch, tmp_path, "loop.sp", lambda text: re.sub(r"^foreach .*$", "", text, flags=re.MULTILINE))
     with pytest.raises(model_bench.BenchError, match="0 foreach"):
         model_bench.loop_deck(settings(tmp_path))
 
 
 def test_loop_deck_refuses_a_bench_on_the_whole_macro(project_root, monkeypatch, tmp_path):
-    (tmp_path / "benches").mkdir()
-    text = (ROOT / "benches" / "loop.sp").read_text()
-    (tmp_path / "benches" / "loop.sp").write_text(text.replace(" fb_taps fb_amp apatite_gain_split", " apatite_gain"))
-    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    edited_bench(monkeypatch, tmp_path, "loop.sp",
+                 lambda text: text.replace(" fb_taps fb_amp apatite_gain_split", " apatite_gain"))
     with pytest.raises(model_bench.BenchError, match="apatite_gain_split"):
         model_bench.loop_deck(settings(tmp_path))
 
@@ -156,10 +159,7 @@ def test_gain_4_deck_is_the_step_bench(project_root, tmp_path):
 
 
 def test_gain_deck_refuses_a_bench_without_its_source(project_root, monkeypatch, tmp_path):
-    (tmp_path / "benches").mkdir()
-    text = (ROOT / "benches" / "step.sp").read_text()
-    (tmp_path / "benches" / "step.sp").write_text(re.sub(r"^vsig .*$", "", text, flags=re.MULTILINE))
-    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    edited_bench(monkeypatch, tmp_path, "step.sp", lambda text: re.sub(r"^vsig .*$", "", text, flags=re.MULTILINE))
     with pytest.raises(model_bench.BenchError, match="0 commented pwl sources"):
         model_bench.gain_step_deck(settings(tmp_path), 16)
 
