@@ -52,7 +52,7 @@ The locked corners pair the slow devices with 3.0 V and -40 C and the fast devic
 Results
 -------
 
-The figures below are from one run of ``make crossings``, with pga_amp simulated from its extraction and the other blocks from their schematics. Every row held at every crossing. The 1 Tohm node shunts of the configuration are included, so the currents err on the high side. The DC gain with the ladder has the least margin, 80.05 dB at hot_low and fs_hot_low, where the fast devices at 105 C meet the lowest supply.
+The figures below are from one run of ``make crossings`` on revision 2.0, with every analog block simulated from its extraction. The 1 Tohm node shunts of the configuration are included, so the currents err on the high side. Every row held at every crossing but one. The DC gain with the ladder falls to 79.95 dB at hot_low and 79.99 dB at fs_hot_low, where the fast devices at 105 C meet the lowest supply, against the project's budget of 80 dB. The gain error there is 0.162 %, against the specification's 0.5 %. The anti-saturation clamp costs 0.05 dB of it. The schematic gives 79.95 dB at hot_low, and 80.00 dB on a copy with xm12 removed (``signoff sim crossings/crossings.toml amp_tb --corner hot_low --schematic``), so the margin was thin before the clamp as well. The miss stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -68,35 +68,35 @@ The figures below are from one run of ``make crossings``, with pga_amp simulated
    * - function (%)
      - 0.5
      - 0.088
-     - 0.087
-     - 0.160
-     - 0.160
+     - 0.088
+     - 0.162
+     - 0.162
      - 0.106
-     - 0.133
+     - 0.135
    * - wake_g4 (us)
      - 5
-     - 0.593
+     - 0.597
      - 0.581
-     - 0.511
-     - 0.535
-     - 0.545
-     - 0.577
+     - 0.525
+     - 0.549
+     - 0.549
+     - 0.593
    * - ipd (uA)
      - 1
-     - 0.00225
-     - 0.00243
-     - 0.0856
-     - 0.0121
-     - 0.00188
-     - 0.101
+     - 0.003
+     - 0.003
+     - 0.087
+     - 0.013
+     - 0.002
+     - 0.103
    * - a0_ladder (dB)
      - 80 at least
-     - 85.17
-     - 85.22
-     - 80.05
-     - 80.06
-     - 83.61
-     - 81.75
+     - 85.12
+     - 85.18
+     - 79.95
+     - 79.99
+     - 83.56
+     - 81.64
    * - tap_ron (ohm)
      - 500
      - 263
@@ -107,60 +107,76 @@ The figures below are from one run of ``make crossings``, with pga_amp simulated
      - 237
    * - tap_break_before_make (ns)
      - 0 at least
-     - 8.4
-     - 7.6
-     - 14.2
-     - 15.7
-     - 10.9
+     - 8.2
+     - 7.5
+     - 13.7
+     - 14.9
+     - 10.2
      - 11.5
+   * - tap_wait (ns)
+     - 0 at least
+     - 5.6
+     - 5.1
+     - 11.9
+     - 13.2
+     - 8.1
+     - 9.2
    * - gain_bbm (ns)
      - 0 at least
-     - 12.0
-     - 11.4
-     - 21.9
-     - 23.5
-     - 14.9
-     - 18.3
+     - 11.5
+     - 10.9
+     - 21.1
+     - 22.7
+     - 14.1
+     - 17.9
+   * - rail_excursion (V)
+     - 0.2
+     - 0.112
+     - 0.120
+     - 0.120
+     - 0.115
+     - 0.103
+     - 0.133
    * - power_up_sel (V)
      - 0.2
-     - 0.050
-     - 0.056
+     - 0.063
+     - 0.066
+     - 0.033
+     - 0.031
+     - 0.077
      - 0.028
-     - 0.027
-     - 0.061
-     - 0.023
    * - power_up_en (V)
      - 0.2
-     - 0.046
-     - 0.049
-     - 0.029
-     - 0.029
-     - 0.054
-     - 0.024
+     - 0.052
+     - 0.052
+     - 0.031
+     - 0.031
+     - 0.063
+     - 0.026
    * - power_up_ipd (uA)
      - 1
-     - 0.0023
-     - 0.0023
-     - 0.0104
-     - 0.0049
-     - 0.0020
-     - 0.0122
+     - 0.003
+     - 0.003
+     - 0.012
+     - 0.006
+     - 0.003
+     - 0.015
    * - shift_safe_current (nA)
      - 10
-     - 0.065
-     - 0.065
-     - 0.44
-     - 0.2
-     - 0.054
-     - 0.56
+     - 0.06
+     - 0.06
+     - 0.43
+     - 0.20
+     - 0.05
+     - 0.55
    * - fb_cap (pF)
      - 0.8
-     - 0.716
-     - 0.731
-     - 0.698
-     - 0.682
-     - 0.695
-     - 0.714
+     - 0.689
+     - 0.702
+     - 0.673
+     - 0.659
+     - 0.673
+     - 0.685
    * - ctrl_netlist (errors)
      - 0
      - 0
@@ -170,4 +186,4 @@ The figures below are from one run of ``make crossings``, with pga_amp simulated
      - 0
      - 0
 
-The shifter's output after an avdd ramp without dvdd stayed below 0.2 uV at every crossing (shift_no_dvdd), and the gain_change bench at 3.6 V avdd (gain_bbm_cold_high_avdd) kept 11.4 ns of margin or more.
+The shifter's output after an avdd ramp without dvdd stayed below 0.2 uV at every crossing (shift_no_dvdd), and the gain_change bench at 3.6 V avdd (gain_bbm_cold_high_avdd) kept 10.9 ns of margin or more.

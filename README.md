@@ -145,7 +145,7 @@ The datasheet's curves and records come from make targets outside CI, each of wh
 | `make thd-sweep` | THD of the model at every gain, 1 to 200 kHz, at the three corners, records/thd_model.txt and doc/thd_model.png | @@T_SWEEP@@ |
 | `make datasheet-plots` | loop gain and the gain-4 step at the fast corner, doc/loop_gain.png and doc/step_g4.png, the model's step beside the transistors' | @@T_PLOTS@@ |
 | `make datasheet-tables` | the datasheet's tables from the last `signoff run` | 1 s |
-| `make layout-png` | the block pictures in doc/ from the GDS | 10 s |
+| `make layout-png` | the block pictures in doc/ from the GDS | 1 s |
 
 The sizing script reads sizing/targets.toml and the device tables in sizing/tables/, which `make device-tables` regenerates with ngspice. A test holds every size in spice/pga_amp.spice and spice/pga_bias.spice to the script's output, so a change of target must be carried into the netlists by hand.
 
