@@ -581,6 +581,7 @@ Known limitations
 
 - The blocks are not yet assembled. The pin capacitance and every figure include only the top level's estimated wire loads between the blocks.
 - The gain-1 range is narrower than the output swing of the other gains (see Gain-1 range).
+- At ff, 3.0 V, 105 C, a crossing outside the specification's three corners, the open-loop gain with the ladder is 79.95 dB, under the project's budget of 80 dB, and the gain error there is 0.162 % (``make crossings``, doc/crossings.rst).
 - During a gain change the output moves off its level while no tap conducts. The settling times include it.
 - The model covers neither noise, offset, supply current, vcm current nor recovery from clipping.
 - The ngspice runs have no periodic noise analysis. Noise is taken by .noise on the active macro, which has no clock.
