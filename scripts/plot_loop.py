@@ -54,7 +54,7 @@ def plot(loops, corner, output):
     phase_axes.set_xlabel("Frequency (Hz)")
     phase_axes.set_ylim(-270, 30)
     phase_axes.set_yticks([-270, -180, -90, 0])
-    magnitude_axes.set_title(f"Loop gain with 5 pF, {corner}, pga_amp extracted", fontsize=10)
+    magnitude_axes.set_title(f"Loop gain with 5 pF, {corner}, every block extracted", fontsize=10)
     magnitude_axes.legend(loc="lower left", fontsize=7, title="crossover, phase margin", title_fontsize=7)
     for axes in (magnitude_axes, phase_axes):
         axes.grid(True, which="both", linewidth=0.3)

@@ -114,7 +114,7 @@ def plot(time, source, out, edges, band, corner, output, model=None):
     axes[1][0].set_ylabel("From final value (mV)")
     axes[0][0].legend(loc="center right", fontsize=7)
     axes[1][0].legend(loc="lower right", fontsize=7)
-    figure.suptitle(f"1 V output step at gain 4 into 5 pF, {corner}, pga_amp extracted", fontsize=10)
+    figure.suptitle(f"1 V output step at gain 4 into 5 pF, {corner}, every block extracted", fontsize=10)
     figure.tight_layout()
 
     # Write the image

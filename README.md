@@ -90,7 +90,7 @@ Every figure below is from the CI run of this revision, `.ci/run` on a clean clo
 
 The three planted faults are each caught in the same run: the pmos pass device of a drawn tap wired to its own select (tap_wait), the highest gain bit winning in pga_ctrl (ctrl_bench) and a miscounted tail mirror in the drawn pga_bias (model_gbw). The block configurations carry faults of their own: a short foot unit in the drawn ladder (ladder_ratio_g16 in signoff/pga_ladder.toml), the same miscounted tail mirror (bias_tail_current in signoff/pga_bias.toml) and a missing via on the mirror's gate in pga_amp (LVS in signoff/pga_amp.toml).
 
-pga_amp's configuration keeps the locked row core_pm_unity, whose core_loop bench takes pga_bias as a plain SPICE include because the bias block only sets its DC bias there. The measured pole positions at each corner are in doc/poles.rst. The output spectrum below is from the thd bench at the typical corner with every block extracted (`make sim`).
+pga_amp's configuration keeps the locked row core_pm_unity, whose core_loop bench takes pga_bias as a plain SPICE include because the bias block only sets its DC bias there. The measured pole positions at each corner are in doc/poles.rst. The output spectrum below is from the thd bench at the typical corner with every block extracted, as `make sim` writes it to build/spectrum_tt.png (-102.35 dBc).
 
 ![Output spectrum at gain 4, 10 kHz, 2 Vpp, typical corner](doc/spectrum_tt.png)
 
@@ -143,7 +143,7 @@ The datasheet's curves and records come from make targets outside CI, each of wh
 | `make gain2-swing` | gain 2 at 2 Vpp, slow, schematic, THD and the tail's margin, records/gain2_swing.txt | 19 s |
 | `make overstress` | gate voltages of every hv device at 3.6 V, fast, schematic, records/overstress.txt | 20 s |
 | `make thd-sweep` | THD of the model at every gain, 1 to 200 kHz, at the three corners, records/thd_model.txt and doc/thd_model.png | @@T_SWEEP@@ |
-| `make datasheet-plots` | loop gain and the gain-4 step at the fast corner, doc/loop_gain.png and doc/step_g4.png, the model's step beside the transistors' | @@T_PLOTS@@ |
+| `make datasheet-plots` | loop gain and the gain-4 step at the fast corner, doc/loop_gain.png and doc/step_g4.png, the model's step beside the transistors' | 2.7 min |
 | `make datasheet-tables` | the datasheet's tables from the last `signoff run` | 1 s |
 | `make layout-png` | the block pictures in doc/ from the GDS | 1 s |
 
