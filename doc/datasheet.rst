@@ -442,7 +442,31 @@ Curves
 
 The model's output-stage terms are fitted at each corner to the transistors' harmonics at gain 4 and 100 kHz, so its figure there equals theirs. The figures at 10 kHz are printed as a check that the fit does not use, and no limit bounds them.
 
-@@THD_TABLE@@
+.. list-table:: THD at gain 4, 2 Vpp, model and extracted transistors (dBc), records/thd_model.txt
+   :header-rows: 1
+
+   * - Corner
+     - 10 kHz, model
+     - 10 kHz, transistors
+     - 100 kHz, model (fitted)
+     - 100 kHz, transistors
+   * - tt
+     - -102.1
+     - -102.35
+     - -84.05
+     - -84.06
+   * - slow
+     - -101.0
+     - -100.44
+     - -83.28
+     - -83.30
+   * - fast
+     - -100.8
+     - -101.22
+     - -82.48
+     - -82.50
+
+The transistors' figures at 10 kHz are the thd bench's and those at 100 kHz the model bench's run of the thd_hf deck, both on the extracted blocks at the same corner. At gain 16 the model gives -90.1 dBc at 10 kHz and -72.5 dBc at 100 kHz at tt, and -66.8 dBc at 200 kHz at fast, the worst figure of its sweep.
 
 Behavioural model
 -----------------
