@@ -82,7 +82,7 @@ Gain change stopped by a short release edge
    The settle_change deck released pd with a 5 ns edge at the bench buffer's input, and the change from gain 16 to gain 1 stopped with "timestep too small" at tt, twice. The deck releases pd with a 20 ns edge.
 
 Model THD flat with frequency
-   The first Verilog-A model gave a THD at gain 4 and 2 Vpp that stayed near -108 dBc from 1 to 50 kHz and reached only -99.3 dBc at 100 kHz at the typical corner, where the extracted transistors give -102.5 dBc at 10 kHz and -84.4 dBc at 100 kHz. Its only nonlinearity sat in the DC error voltage, fitted to a DC sweep, so its input-referred error was divided by the DC gain at every frequency. Above the dominant pole the distortion comes from the output stage, whose error is divided by a first-stage gain that falls as 1/f. At 100 kHz it is mostly second harmonic (HD2 -86.1 dBc, HD3 -89.5 dBc, tt). The model now has second- and third-order terms in the output stage after the dominant pole, which the model bench fits at each corner to the transistors' harmonics at gain 4, 100 kHz, in at most four model runs. The model's THD then matches the transistors' within 0.02 dB at 100 kHz. At 10 kHz, which the fit does not use, it gives -102.3, -100.7 and -101.1 dBc against -102.5, -100.2 and -101.7 dBc (tt, slow, fast).
+   The first Verilog-A model gave a THD at gain 4 and 2 Vpp that stayed near -108 dBc from 1 to 50 kHz and reached only -99.3 dBc at 100 kHz at the typical corner, where the extracted transistors give -102.5 dBc at 10 kHz and -84.4 dBc at 100 kHz. Its only nonlinearity sat in the DC error voltage, fitted to a DC sweep, so its input-referred error was divided by the DC gain at every frequency. Above the dominant pole the distortion comes from the output stage, whose error is divided by a first-stage gain that falls as 1/f. At 100 kHz it is mostly second harmonic (HD2 -86.1 dBc, HD3 -89.5 dBc, tt). The model now has second- and third-order terms in the output stage after the dominant pole, which the model bench fits at each corner to the transistors' harmonics at gain 4, 100 kHz, in at most four model runs. The model's THD then matches the transistors' within 0.02 dB at 100 kHz. At 10 kHz, which the fit does not use, it gives -102.1, -101.0 and -100.8 dBc against -102.35, -100.44 and -101.22 dBc (tt, slow, fast, ``make thd-sweep`` of revision 2.0).
 
 Tap-driver nodes beyond the rails
    At a gain change at fast (ff, 3.6 V, 105 C) gate_n of the tap being selected fell to -0.32 V, the node between xfree and xslow rose to 0.64 V above avdd, and the NAND stack's inner nodes fell to -0.26 V (gain_change bench, schematic, all 53 inner nodes of the taps and shifters recorded). The cause of the first two was the long xslow: its 2.4 um2 channel formed or vanished each time its source node moved, and took its charge from gate_n, or dumped it into a node that no device held. Its large gate also kicked the selects 0.26 V below avss. A charge-cancelling device on gate_n only brought the kick from 0.32 to 0.27 V. The slow pull-up is now a long pmos from avdd whose gate sits on avss, so its channel never switches and its drain node never floats, behind a small select switch. Nodes inside the four-high stack floated once a lower device was off and were kicked by the falling select that turned it off. Narrower stack devices and an nmos gate capacitor on each inner node hold them. In CI, with every leaf extracted, the largest excursion is 0.142 V at fast and 0.097 V at slow, with the break before make at 17.1 and 14.7 ns.
