@@ -581,11 +581,11 @@ Each analog block is drawn from the kit's PCells by a script in layout/ and pass
 
 .. figure:: pga_ladder.png
 
-   The ladder (pga_ladder): sixteen units and a dummy at each end in one array, the segments placed about the centre so that a linear gradient nearly cancels in every ratio, each tap on its own sense wire, and out and vcm on wide force wires. Its gain-16 ratio is within 0.00015 % of 16 at every corner (signoff/pga_ladder.toml).
+   The ladder (pga_ladder), 116.7 um by 63.0 um: sixteen units and a dummy at each end in one array, the segments placed about the centre so that a linear gradient nearly cancels in every ratio, each tap on its own sense wire, and out and vcm on wide force wires. Its gain-16 ratio is within 0.00015 % of 16 at every corner (signoff/pga_ladder.toml).
 
 .. figure:: pga_bias.png
 
-   The bias tree (pga_bias), the NMOS mirrors interdigitated with dummies and the cascodes beside their devices. Replicas of the tail and output source in its bench carry 39.53 to 40.45 uA and 238.7 to 241.7 uA over the corners (signoff/pga_bias.toml).
+   The bias tree (pga_bias), 38.1 um by 31.4 um, with the NMOS mirrors interdigitated with dummies and the cascodes beside their devices. Replicas of the tail and output source in its bench carry 39.53 to 40.45 uA and 238.7 to 241.7 uA over the corners (signoff/pga_bias.toml).
 
 .. figure:: pga_tap.png
 
@@ -593,7 +593,7 @@ Each analog block is drawn from the kit's PCells by a script in layout/ and pass
 
 .. figure:: pga_shift.png
 
-   One level shifter (pga_shift). After an avdd ramp without dvdd its output stays at 0.16 uV or less (signoff/pga_shift.toml).
+   One level shifter (pga_shift), 16.8 um by 11.0 um. After an avdd ramp without dvdd its output stays at 0.16 uV or less (signoff/pga_shift.toml).
 
 Reliability
 -----------

@@ -9,10 +9,10 @@ This is revision 2.0: revision 1 with the repairs of its design review, and ever
 | block | function | layout | picture |
 |---|---|---|---|
 | pga_amp | amplifier, compensation and clamp, 114.9 um by 71.3 um | layout/pga_amp.py | [doc/layout.png](doc/layout.png) |
-| pga_bias | cascoded mirror tree from ibias, power-down clamps | layout/pga_bias.py | [doc/pga_bias.png](doc/pga_bias.png) |
-| pga_ladder | 16 rppd units of 2 kohm and two dummies, taps on sense wires | layout/pga_ladder.py | [doc/pga_ladder.png](doc/pga_ladder.png) |
-| pga_tap | transmission gate and its interlocked driver, one a gain | layout/pga_tap.py | [doc/pga_tap.png](doc/pga_tap.png) |
-| pga_shift | latch-free level shifter, core domain to avdd, one a select and one for the enable | layout/pga_shift.py | [doc/pga_shift.png](doc/pga_shift.png) |
+| pga_bias | cascoded mirror tree from ibias, power-down clamps, 38.1 um by 31.4 um | layout/pga_bias.py | [doc/pga_bias.png](doc/pga_bias.png) |
+| pga_ladder | 16 rppd units of 2 kohm and two dummies, taps on sense wires, 116.7 um by 63.0 um | layout/pga_ladder.py | [doc/pga_ladder.png](doc/pga_ladder.png) |
+| pga_tap | transmission gate and its interlocked driver, one a gain, 18.4 um by 18.9 um | layout/pga_tap.py | [doc/pga_tap.png](doc/pga_tap.png) |
+| pga_shift | latch-free level shifter, core domain to avdd, one a select and one for the enable, 16.8 um by 11.0 um | layout/pga_shift.py | [doc/pga_shift.png](doc/pga_shift.png) |
 | pga_ctrl | combinational decode of the gain and pd pins on dvdd | rtl/pga_ctrl.sv, stock OpenROAD flow | |
 
 ![Layout of pga_amp, 114.9 um by 71.3 um](doc/layout.png)
