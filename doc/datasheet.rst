@@ -148,9 +148,9 @@ The figures in this section are from CI unless a recorded run is named. The pin 
    * - pd
      - 12.9 to 13.1 fF
 
-The gain and pd pins are CMOS inputs of the kit's standard cells on dvdd. Drive them rail to rail from the core domain, with edges of a few ns as a standard-cell buffer gives. Keep the skew between the gain pins at a change within 3 ns, the skew of the gain_change bench, whose falling pin leads. A larger skew can decode an intermediate gain for longer, and the interlock then closes that tap for a moment, which the settling times above do not include.
+The gain and pd pins are CMOS inputs of the kit's standard cells on dvdd. Drive them rail to rail from the core domain, with edges of a few ns as a standard-cell buffer gives. Keep the skew between the gain pins at a change within 3 ns, the skew of the gain_change bench, whose falling pin leads. A larger skew, which was not simulated, decodes an intermediate gain for longer, and once that lasts longer than the tap driver's slow pull-up the interlock closes that tap for a moment, which the settling times above do not include.
 
-The ibias pin sinks the reference into a cascoded NMOS mirror. The pin sits at 2.27 V at tt, 2.42 V at slow and 2.12 V at fast (pga_bias bench, extracted pga_bias), so the current source must keep its 10 uA down to an output voltage of 2.42 V, which at slow is 0.58 V below avdd.
+The ibias pin sinks the reference into a cascoded NMOS mirror. The pin sits at 2.27 V at tt, 2.42 V at slow and 2.12 V at fast (pga_bias bench, extracted pga_bias), so a source fed from avdd must deliver its 10 uA with 0.58 V across it at slow, 1.03 V at tt and 1.48 V at fast.
 
 The vcm pin returns the ladder's current, up to 31 uA at a 1 V output. The gain is defined from the pin, so a resistance between the pin and the point that the ADC takes as its reference lowers the gain against that point. At gain 16 the gain against the source is lower than against the pin by 2.09 to 2.48 % through 50 ohm, 0.43 to 0.51 % through 10 ohm and 0.085 to 0.102 % through 2 ohm over the three corners, about 0.05 % an ohm (``make vcm-source``, records/vcm_source.txt). For 0.1 % at gain 16, keep the source impedance at 1.9 ohm or less, or take the ADC's reference from the vcm pin itself. Every run sets vcm to avdd/2. Other vcm levels were not simulated, so the macro is not characterised for a vcm away from mid-rail.
 
@@ -193,7 +193,7 @@ The diagram gives the order of events at a release of pd and at a gain change. T
 
    "=" high, "_" low. No tap conducts for 14.7 to 20.3 ns after a gain change.
 
-Set the gain pins before or with the release of pd. After a gain change the old tap opens within a few ns of its pin edge, no tap conducts for 14.7 to 20.3 ns, and the new tap closes. Start a conversion only after the settling time of the table above.
+Set the gain pins before or with the release of pd. After a gain change the old tap opens first, no tap conducts for 14.7 to 20.3 ns, and then the new tap closes. Start a conversion only after the settling time of the table above.
 
 The revision is 2.0. The macro is not yet assembled into one GDS with a LEF abstract. The blocks are drawn and signed off each alone, and the whole macro is simulated from their extractions.
 
