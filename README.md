@@ -155,10 +155,43 @@ Everything that is not met or not built yet is listed in signoff/pending, which 
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.spice and the pin fixture, or instantiates the blocks it needs. The run times below are those of each bench's run at the typical corner in the CI run, read from its run folder, with signoff running up to eight simulations at a time on 8 cores.
+Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.spice and the pin fixture, or instantiates the blocks it needs. The run times below are those of each bench's run at the typical corner in the CI run, read from its run folder, with signoff running up to eight simulations at a time on 8 cores. The func bench also runs once for each of 10 mismatch samples and the offset bench for each of 30, at the same time each.
 
-@@BENCH_TABLE@@
+| bench | configuration | measures | run time at tt |
+|---|---|---|---|
+| func | apatite_gain | gain error of gains 1 to 16, an invalid code and two bits set, through the logic | 44 s |
+| thd | apatite_gain | THD at gain 4, 10 kHz, 2 Vpp, coherent FFT in scripts/thd.py | 32 s |
+| thd_hf | apatite_gain | THD at gain 4, 100 kHz | 61 s |
+| step | apatite_gain | settling of 1 V output steps at gain 4, band of 1 mV | 29 s |
+| loop | apatite_gain | Tian probe at the inverting input, gains 1 to 16 | 20 s |
+| noise | apatite_gain | .noise at gain 16, input referred at 100 kHz | 2.3 s |
+| wake | apatite_gain | settling after pd is released at the pin, gain 4 | 17 s |
+| pd | apatite_gain | avdd and dvdd current in power-down, averaged over 10 us | 3.1 s |
+| supply | apatite_gain | active avdd and dvdd current | 3.0 s |
+| offset | apatite_gain | output offset at gain 16 divided by 16, one mismatch sample a run | 29 s |
+| amp_tb | apatite_gain | open-loop gain of pga_amp with pga_bias and the ladder | 2.1 s |
+| amp_poles | apatite_gain | mirror inversion, unity-gain frequency, output and mirror poles of pga_amp | 2.7 s |
+| ctrl_spice | apatite_gain | synthesised pga_ctrl on the cells' transistors over every input code | 10 s |
+| shift_tb | apatite_gain | shifter delays, currents and its state after an avdd ramp without dvdd | 0.6 s |
+| tap_tb | apatite_gain | tap gate on-resistance, its break and make times, and its wait on a still-selected tap | 3.8 s |
+| fb_cap | apatite_gain | capacitance at the inverting input and the feedback pole at gain 2 | 6.3 s |
+| gain_change | apatite_gain | break before make over ten gain changes at the pins, and the excursion of 53 inner nodes beyond the rails | 68 s |
+| supply_order | apatite_gain | selects, enable and avdd current over an avdd ramp, then a dvdd ramp | 13 s |
+| range | apatite_gain | DC sweep at gain 1 down from vcm, the low end of the gain-1 range | 7.4 s |
+| range_top | apatite_gain | loop gain at gain 1 at vcm and at the stated top, one run a corner | 8.0 s |
+| recover | apatite_gain | settling from a clipped gain 16 to gain 1 at the stated top, one run a corner | 15 s |
+| pin_cap | apatite_gain | capacitance of each gain and pd pin from its current at 1 MHz, the macro active at gain 4 | 11 s |
+| rules | apatite_gain | LU.b and wide-line spacing on the five drawn blocks, scripts/rule_check.py | 1.3 s |
+| ctrl | apatite_gain | Icarus bench of pga_ctrl against a reference decode over all 64 codes, on the RTL and the synthesised netlist | 0.1 s |
+| ctrl_reset | apatite_gain | Icarus test with pd high and the gain pins unknown, counting unknown outputs, on the RTL and the netlist | 0.1 s |
+| flow | apatite_gain | the stock OpenROAD flow on pga_ctrl, then route, antenna and slack checks at slow and fast with a 5 % derate, scripts/flow.py | 37 s |
+| model | apatite_gain | the model's parameters from the macro's loop at gains 2 and 4, a DC sweep and its THD at gain 4, 100 kHz, then steps of the model at every gain and of the macro at gains 2, 4 and 16, scripts/model_bench.py | 169 s |
+| core_loop | pga_amp | phase margin of pga_amp alone as a follower | 2.1 s |
+| bias | pga_bias | tail and output-source currents in replicas of xm7 and xm6 | 0.2 s |
+| ladder | pga_ladder | ratios of the extracted ladder at every gain, and the t2 sense wire's capacitance | 0.3 s |
+| no_dvdd | pga_shift | the shifter's output and current after an avdd ramp without dvdd | 0.3 s |
+| tap | pga_tap | on-resistance of the extracted tap gate over 0.5 to 2.5 V | 0.2 s |
 
 Every bench run fails when ngspice has fallen back to a transient operating point, which it does when gmin and source stepping both fail, because such a run can start from a wrong state. The check is scripts/op_check.py, or the bench's own post script.
 
-@@CI_TIME@@
+The whole CI run, installs, pytest and the six configurations included, took 11.2 minutes on 8 cores. The spans of all its simulation runs add up to 36 minutes, to which the faults' reruns add a few, so a machine of 2 cores should finish in well under an hour. CI has not been run on 2 cores.
