@@ -170,7 +170,7 @@ Revision 1 was simulated at tt, slow and fast with the core extracted and the ot
    * - 26
      - This page said that every figure came from one run, but quoted 67.4 deg, 84.0 dB and a gain-2 margin of 71.1 deg or more where CI gave 64.4 deg, 80.5 dB and 66.6 deg, and kept rows marked later that were built. The datasheet gave "within 0.6 mV", "12 to 18 ns" and "about 60 ns" with no run, said that the figures bound by bandwidth are worst at fast, and gave a gain-4 wake-up shorter than CI's wake row.
      - figures that no run stands behind
-     - Every figure here, in the README, the datasheet, doc/poles.rst and doc/failures.rst is refreshed from the CI run named in the README or names its recorded run. Figures that no run gives were removed.
+     - Every figure of the design as it stands, here, in the README, the datasheet and doc/poles.rst, is refreshed from the CI run named in the README or names its recorded run, and doc/failures.rst quotes that run where it states the design as it stands. Figures that no run gives were removed.
      - the datasheet's "Sources of the figures" and the README's run table
    * - 27
      - ``make sim`` ran ten mismatch samples and a 3.6 V case, eight ngspice processes, where the README promised the func and thd benches at typical. ``make overstress`` took its exit status from the post log, so a failed simulation exited 0.
