@@ -20,6 +20,12 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 tempfile.tempdir = None
 shutil.rmtree(own_temp, ignore_errors=True)
 
+# Ties sit 1.3 um inside a wide well, so that their own nBuLay lies inside the
+# nBuLay that the deck grows 1 um inside the well (NBL.a), and 0.6 um from the
+# devices beside them.
+TIE_INSET = 1.3
+TIE_GAP = 0.6
+
 LAYERS = {
     "Activ": (1, 0), "pSD": (14, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "MIM": (36, 0), "PolyRes": (128, 0),

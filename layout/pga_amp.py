@@ -2,7 +2,7 @@
 
 import sys
 
-from kit import Drawing
+from kit import TIE_GAP, TIE_INSET, Drawing
 
 # Floorplan in um, Activ bottoms unless named otherwise
 NMOS_Y = 2.0
@@ -17,10 +17,6 @@ RC_X, RC_Y, RC_LENGTH = 53.0, 2.5, 6.06
 SOURCE_WELL_Y = CAP_Y + CAP_SIDE + 1.9
 TOP_Y = SOURCE_WELL_Y + 1.2
 
-# Well margins: ties sit 1.3 um inside the well, so that their own nBuLay lies
-# inside the nBuLay that the deck grows 1 um inside every wide well (NBL.a).
-TIE_INSET = 1.3
-TIE_GAP = 0.6
 
 drawing = Drawing("pga_amp")
 say, rect, hline, vline, label = drawing.say, drawing.rect, drawing.hline, drawing.vline, drawing.label

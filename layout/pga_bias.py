@@ -2,7 +2,7 @@
 
 import sys
 
-from kit import Drawing
+from kit import TIE_GAP, TIE_INSET, Drawing
 
 # Floorplan in um, Activ bottoms unless named otherwise
 CLAMP_X = 1.0
@@ -16,10 +16,6 @@ WELL_Y = 17.0
 PMOS_TOP = 28.5
 VBP_DROP_X = 8.0                    # where vbp leaves the xp1 gate bar
 
-# Ties sit 1.3 um inside the wide well, so that their own nBuLay lies inside the
-# nBuLay that the deck grows 1 um inside it (NBL.a)
-TIE_INSET = 1.3
-TIE_GAP = 0.6
 PMOS_X = 1.5
 PMOS_GAP = 1.0
 

@@ -2,7 +2,7 @@
 
 import sys
 
-from kit import Drawing
+from kit import TIE_GAP, TIE_INSET, Drawing
 
 # Floorplan in um, Activ bottoms unless named otherwise
 NMOS_TOP = 4.0                      # tops of the nmos row
@@ -22,10 +22,6 @@ LOW_CAP_Y, LOW_SIDE = 1.9, 4.0
 HOLD_CAP_Y, HOLD_SIDE = 7.4, 3.0
 TAB_WIDTH = 1.7                     # TopMetal1 leads to the supplies, TM1.a is 1.64 um
 
-# Ties sit 1.3 um inside the well, so that their own nBuLay lies inside the
-# nBuLay that the deck grows 1 um inside it (NBL.a)
-TIE_INSET = 1.3
-TIE_GAP = 0.6
 
 drawing = Drawing("pga_shift")
 say, rect, hline, vline, label = drawing.say, drawing.rect, drawing.hline, drawing.vline, drawing.label

@@ -2,7 +2,7 @@
 
 import sys
 
-from kit import Drawing
+from kit import TIE_GAP, TIE_INSET, Drawing
 
 # Floorplan in um. nmos Activ tops and pmos Activ bottoms face a routing channel.
 PASS_X = 1.5
@@ -25,10 +25,6 @@ IDLE_TURNS = (None, 5.55, 6.05)     # where the stack nodes step across to their
 PASS_P_NET = "gate_p"
 DROP_X = 5.0
 
-# Ties sit 1.3 um inside the well, so that their own nBuLay lies inside the
-# nBuLay that the deck grows 1 um inside it (NBL.a)
-TIE_INSET = 1.3
-TIE_GAP = 0.6
 
 drawing = Drawing("pga_tap")
 say, rect, hline, vline, label = drawing.say, drawing.rect, drawing.hline, drawing.vline, drawing.label
