@@ -1,7 +1,7 @@
 apatite-gain datasheet
 ======================
 
-apatite-gain is a programmable-gain amplifier hard macro for IHP SG13G2. It drives the 5 pF sampling capacitor of the on-chip SAR ADC with non-inverting gains of 1, 2, 4, 8 and 16, selected by one-hot pins, and it powers down between conversions. The analog part runs from a 3.0 to 3.6 V supply on sg13_hv devices over -40 to 105 C, and the gain decoder runs from the 1.2 V core supply. At gain 4, 10 kHz and 2 Vpp its distortion is -100 dBc or lower at every corner, against the specification's -70 dBc. This datasheet describes revision 2.0, in which every analog block is drawn and simulated from its extraction.
+apatite-gain is a programmable-gain amplifier hard macro for IHP SG13G2. It drives the 5 pF sampling capacitor of the on-chip SAR ADC with non-inverting gains of 1, 2, 4, 8 and 16, selected by one-hot pins, and it powers down between conversions. The analog part runs from a 3.0 to 3.6 V supply on sg13_hv devices over -40 to 105 C, and the gain decoder runs from the 1.2 V core supply. At gain 4, 10 kHz and 2 Vpp its distortion is -100 dBc or lower at every corner, against the specification's -70 dBc (CI, extracted layout of every block). This datasheet describes revision 2.0, in which every analog block is drawn and simulated from its extraction.
 
 Function
 --------
@@ -128,7 +128,7 @@ Keep the input within the input range of the corner. At gains 2 to 16 the output
 Integrating the macro
 ---------------------
 
-The figures in this section are from CI unless a recorded run is named. The pin capacitance is that of the drawn blocks and the estimated wire loads of the top level. The assembly of the macro will replace it with the figure of the assembled layout.
+The figures in this section are from CI on the extracted layout of every block unless a recorded run is named. The pin capacitance is that of the drawn blocks and the estimated wire loads of the top level. The assembly of the macro will replace it with the figure of the assembled layout.
 
 .. list-table:: Core-domain pins, from their current at 1 MHz with the macro active at gain 4, drawn blocks without the assembly's wiring (pin_cap bench, CI)
    :header-rows: 1
@@ -213,7 +213,7 @@ Some checks were not run. The kit's DRC ran without its antenna and density rule
 Electrical characteristics
 --------------------------
 
-The worst figure of the three corners is given, with its limit where the specification or a row of the project sets one. Every figure is from CI on the extracted blocks.
+The worst figure of the three corners is given, with its limit where the specification or a row of the project sets one. Every figure is from CI on the extracted blocks, and the rows whose run is the model compare the model with those extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -381,8 +381,8 @@ At gain 1 the output follows the input, so the input range sets the output swing
    :header-rows: 1
 
    * - Corner
-     - Low end, CI
-     - Tail top, recorded
+     - Low end, CI, extracted blocks
+     - Tail top, schematic (make gain1-top)
      - Stated range
    * - tt
      - 0.404 V
@@ -573,7 +573,7 @@ pga_ctrl is combinational, with no clock. Its paths from the gain and pd pins to
 Layout
 ------
 
-Each analog block is drawn from the kit's PCells by a script in layout/ and passes the kit's DRC and LVS in its own configuration in CI. The project's rule script measures the latch-up distance to a substrate tie (LU.b, 16.1 um at most against 20 um) and the spacing beside wide lines on the five blocks.
+Each analog block is drawn from the kit's PCells by a script in layout/ and passes the kit's DRC and LVS in its own configuration in CI. The project's rule script measures the latch-up distance to a substrate tie (LU.b, 16.1 um at most against 20 um, CI) and the spacing beside wide lines on the five blocks.
 
 .. figure:: layout.png
 
@@ -581,19 +581,19 @@ Each analog block is drawn from the kit's PCells by a script in layout/ and pass
 
 .. figure:: pga_ladder.png
 
-   The ladder (pga_ladder), 116.7 um by 63.0 um: sixteen units and a dummy at each end in one array, the segments placed about the centre so that a linear gradient nearly cancels in every ratio, each tap on its own sense wire, and out and vcm on wide force wires. Its gain-16 ratio is within 0.00015 % of 16 at every corner (signoff/pga_ladder.toml).
+   The ladder (pga_ladder), 116.7 um by 63.0 um: sixteen units and a dummy at each end in one array, the segments placed about the centre so that a linear gradient nearly cancels in every ratio, each tap on its own sense wire, and out and vcm on wide force wires. Its gain-16 ratio is within 0.00015 % of 16 at every corner (CI, extracted, signoff/pga_ladder.toml).
 
 .. figure:: pga_bias.png
 
-   The bias tree (pga_bias), 38.1 um by 31.4 um, with the NMOS mirrors interdigitated with dummies and the cascodes beside their devices. Replicas of the tail and output source in its bench carry 39.53 to 40.45 uA and 238.7 to 241.7 uA over the corners (signoff/pga_bias.toml).
+   The bias tree (pga_bias), 38.1 um by 31.4 um, with the NMOS mirrors interdigitated with dummies and the cascodes beside their devices. Replicas of the tail and output source in its bench carry 39.53 to 40.45 uA and 238.7 to 241.7 uA over the corners (CI, extracted, signoff/pga_bias.toml).
 
 .. figure:: pga_tap.png
 
-   One tap (pga_tap), the pass gate beside its two-row driver, 18.4 um by 18.9 um. Its on-resistance is 361 ohm at most, at slow (signoff/pga_tap.toml).
+   One tap (pga_tap), the pass gate beside its two-row driver, 18.4 um by 18.9 um. Its on-resistance is 361 ohm at most, at slow (CI, extracted, signoff/pga_tap.toml).
 
 .. figure:: pga_shift.png
 
-   One level shifter (pga_shift), 16.8 um by 11.0 um. After an avdd ramp without dvdd its output stays at 0.16 uV or less (signoff/pga_shift.toml).
+   One level shifter (pga_shift), 16.8 um by 11.0 um. After an avdd ramp without dvdd its output stays at 0.16 uV or less (CI, extracted, signoff/pga_shift.toml).
 
 Reliability
 -----------
@@ -605,7 +605,7 @@ Known limitations
 
 - The blocks are not yet assembled. The pin capacitance and every figure include only the top level's estimated wire loads between the blocks.
 - The gain-1 range is narrower than the output swing of the other gains (see Gain-1 range).
-- At ff, 3.0 V, 105 C, a crossing outside the specification's three corners, the open-loop gain with the ladder is 79.95 dB, under the project's budget of 80 dB, and the gain error there is 0.162 % (``make crossings``, doc/crossings.rst).
+- At ff, 3.0 V, 105 C, a crossing outside the specification's three corners, the open-loop gain with the ladder is 79.95 dB, under the project's budget of 80 dB, and the gain error there is 0.162 % (``make crossings``, extracted blocks, doc/crossings.rst).
 - During a gain change the output moves off its level while no tap conducts. The settling times include it.
 - The model covers neither noise, offset, supply current, vcm current nor recovery from clipping.
 - The ngspice runs have no periodic noise analysis. Noise is taken by .noise on the active macro, which has no clock.

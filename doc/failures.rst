@@ -134,3 +134,6 @@ Fault builds that shared a temporary file
 
 Model's THD sweep stopped at gain 1
    After the feedback pole was added, four of the model's gain-1 points in ``make thd-sweep`` (tt at 10 and 100 kHz, slow at 5 kHz, fast at 20 kHz) stopped with "timestep too small" under trapezoidal integration at reltol 1e-7. At gain 1 the pole's resistance is zero, and the capacitor on that branch rang from step to step. The capacitor now leaves the model at gain 1, smoothly in the feedback factor, and the three failing decks run.
+
+Open-loop gain under its budget at a hot, low-supply crossing
+   ``make crossings`` on revision 2.0 gave an open-loop gain with the ladder of 79.95 dB at ff, 3.0 V, 105 C and 79.99 dB at fs there, against the project's 80 dB. The margin there was already nil before the anti-saturation clamp (80.00 dB on the schematic without xm12), and the clamp's leakage into n2 takes 0.05 dB. Where the rest of the shortfall comes from was not analysed. Halving xm11's current density gives 80.001 dB, too little to count as a fix, so the design is unchanged and the miss stands in signoff/pending. The gain error there is 0.162 %, against 0.5 %.
