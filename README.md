@@ -194,4 +194,4 @@ Each bench is a plain ngspice deck in benches/ that includes spice/apatite_gain.
 
 Every bench run fails when ngspice has fallen back to a transient operating point, which it does when gmin and source stepping both fail, because such a run can start from a wrong state. The check is scripts/op_check.py, or the bench's own post script.
 
-The whole CI run, installs, pytest and the six configurations included, took 11.2 minutes on 8 cores. The spans of all its simulation runs add up to 36 minutes, to which the faults' reruns add a few, so a machine of 2 cores should finish in well under an hour. CI has not been run on 2 cores.
+The whole CI run, installs, pytest and the six configurations included, took 11.2 and 11.6 minutes on 8 cores in its two runs on clean clones of this revision. The spans of all its simulation runs add up to 36 minutes, to which the faults' reruns add a few, so a machine of 2 cores should finish in well under an hour. CI has not been run on 2 cores.
