@@ -52,7 +52,7 @@ The locked corners pair the slow devices with 3.0 V and -40 C and the fast devic
 Results
 -------
 
-The figures below are from one run of ``make crossings`` on revision 2.0, with every analog block simulated from its extraction. The 1 Tohm node shunts of the configuration are included, so the currents err on the high side. Every row held at every crossing but one. The DC gain with the ladder falls to 79.95 dB at hot_low and 79.99 dB at fs_hot_low, where the fast devices at 105 C meet the lowest supply, against the project's budget of 80 dB. The gain error there is 0.162 %, against the specification's 0.5 %. The anti-saturation clamp costs 0.05 dB of it. The schematic gives 79.95 dB at hot_low, and 80.00 dB on a copy with xm12 removed (``signoff sim crossings/crossings.toml amp_tb --corner hot_low --schematic``), so the margin was thin before the clamp as well. The miss stands in signoff/pending.
+The figures below are from one run of ``make crossings`` on revision 2.0, with every analog block simulated from its extraction. The 1 Tohm node shunts of the configuration are included and add a little to the currents. Every row held at every crossing but one. The DC gain with the ladder falls to 79.95 dB at hot_low and 79.99 dB at fs_hot_low, where the fast devices at 105 C meet the lowest supply, against the project's budget of 80 dB. The gain error there is 0.162 %, against the specification's 0.5 %. The anti-saturation clamp costs 0.05 dB of it. The schematic gives 79.95 dB at hot_low, and 80.00 dB on a copy with xm12 removed (``signoff sim crossings/crossings.toml amp_tb --corner hot_low --schematic``), so the margin was thin before the clamp as well. The miss stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The figures below are from one run of ``make crossings`` on revision 2.0, with e
      - 0.549
      - 0.549
      - 0.593
-   * - ipd (uA)
+   * - ipd (uA, control logic without its pin buffers)
      - 1
      - 0.003
      - 0.003

@@ -125,7 +125,7 @@ After pd is released, and after every gain change, wait the settling time of the
      - 1.351 us (fast)
      - 1.491 us (fast)
 
-These times hold for the output levels in the table, with a band of 1 mV. A firmware that waits 1.5 us after a gain change and 1.4 us after pd is released covers every gain, with little margin at gain 16, so round them up as your sampling allows. The wake-up times end at vcm + 0.9 V, so the gain-4 figure is shorter than the wake row of the electrical characteristics (0.595 us at tt), whose output ends 1 V above vcm. Gain 1 was driven to vcm + 0.5 V, which lies inside the gain-1 range at every corner (see Gain-1 range).
+These times hold for the output levels in the table, with a band of 1 mV. A firmware that waits 1.5 us after a gain change and 1.4 us after pd is released covers every gain at these three corners, with little margin at gain 16, so round them up as your sampling allows. At 105 C with typical or slow devices a change into gain 16 fails to settle to 1 mV within 1.5 us, so give gain 16 more time where the die can run hot. The wake-up times end at vcm + 0.9 V, so the gain-4 figure is shorter than the wake row of the electrical characteristics (0.595 us at tt), whose output ends 1 V above vcm. Gain 1 was driven to vcm + 0.5 V, which lies inside the gain-1 range at every corner (see Gain-1 range).
 
 Keep the input within the input range of the corner. At gains 2 to 16 the output swings 2 Vpp about vcm at every corner, which needs an input of vcm plus or minus 0.5 V at gain 2 and less at the higher gains. At gain 1 the input range sets the output swing, and the gain-1 range is given below.
 
@@ -268,7 +268,7 @@ The vcm pin returns the ladder's current, up to 31 uA at a 1 V output. The gain 
      - 0.04 nA
      - 89.9 nA
 
-The power-down row of the specification (ipd, 1 uA) adds both pins at fast: 0.103 uA. The reference current drawn from ibias and the ladder's current in vcm are not in these figures.
+The power-down row of the specification (ipd, 1 uA) adds both pins at fast: 0.103 uA. The dvdd figures, and so ipd, are taken with the synthesised control logic, without the twelve pin buffers that the flow placed in the assembled macro. Those buffers leak from dvdd, so the assembled macro draws more dvdd current than shown here, most at fast. The reference current drawn from ibias and the ladder's current in vcm are not in these figures.
 
 The diagram gives the order of events at a release of pd and at a gain change. Times are the longest of the three corners.
 
@@ -368,7 +368,7 @@ The worst figure of the three corners is given, with its limit where the specifi
      - 1 uA
      - 0.103 uA
      - fast
-     - pd
+     - pd (control logic without its pin buffers)
    * - Active supply current
      - 0.8 mA
      - 0.345 mA
@@ -502,7 +502,7 @@ From the extracted blocks in CI. The low end of the gain-1 range is the lowest i
      - 0.343
      - 0.340
      - 0.345
-   * - Power-down supply current
+   * - Power-down supply current (control logic without its pin buffers)
      - uA
      - 0.003
      - 0.002
@@ -769,7 +769,9 @@ Each analog block is drawn from the kit's PCells by a script in layout/ and pass
 Reliability
 -----------
 
-The process specification rates the gate of the hv devices at 3.3 V. This revision does not stack devices, so above an avdd of 3.3 V every CMOS gate in the avdd domain can see the whole supply. A transient of the whole macro at 3.6 V, fast, through power-down, both output rails at gain 1 and a clipped gain 16 (schematic, ``make overstress``, records/overstress.txt) found 124 of the 157 hv devices with more than 3.3 V between the gate and another terminal. The level shifters (36 devices), the tap drivers and pass gates (77), the bias block's power-down switches and cascodes (6) and five devices of the amplifier see more than 3.3 V. In the amplifier these are the power-down clamps (3.61 V), the clamp's bias and clamp devices (3.48 and 3.46 V) and one device of the input pair (3.43 V), which reaches it only while the output is driven into a rail. The highest value, 3.76 V, is in a level shifter's output inverter. Operation above an avdd of 3.3 V is outside the device rating, and its lifetime must be judged against the process's reliability data before the range is used.
+The process specification rates the gate of the hv devices at 3.3 V. This revision does not stack devices, so above an avdd of 3.3 V every CMOS gate in the avdd domain can see the whole supply. A transient of the whole macro at 3.6 V, fast, through power-down, both output rails at gain 1 and a clipped gain 16 (schematic, ``make overstress``, records/overstress.txt) found 124 of the 157 hv devices with more than 3.3 V between the gate and another terminal. The level shifters (36 devices), the tap drivers and pass gates (77), the bias block's power-down switches and cascodes (6) and five devices of the amplifier see more than 3.3 V. In the amplifier these are the power-down clamps (3.61 V), the clamp's bias and clamp devices (3.48 and 3.46 V) and one device of the input pair (3.43 V), which reaches it only while the output is driven into a rail. The highest value in that run, 3.76 V, is in a level shifter's output inverter. Operation above an avdd of 3.3 V is outside the device rating, and its lifetime must be judged against the process's reliability data before the range is used.
+
+An avdd of 3.3 V does not keep every device within the rating either. When pd is asserted while the output is clipped low, xm9 pulls n2 to avss and Cc couples that step onto out, which falls below avss. xm6 and the PMOS pass devices of the gain-1 tap then see more than 3.3 V at an avdd of 3.3 V, and more than the 3.76 V given above at 3.6 V. The overstress run asserts pd only with the output near vcm, so its count leaves this case out. Select edges also take inner nodes of the taps and shifters beyond the rails (rail_excursion row), so those devices see a little more than avdd for a few ns.
 
 Known limitations
 -----------------
@@ -781,4 +783,4 @@ Known limitations
 - During a gain change the output moves off its level while no tap conducts. The settling times include it.
 - The model covers neither noise, offset, supply current, vcm current nor recovery from clipping.
 - The ngspice runs have no periodic noise analysis. Noise is taken by .noise on the active macro, which has no clock.
-- Above an avdd of 3.3 V the hv gates are overstressed (see Reliability).
+- Above an avdd of 3.3 V the hv gates are overstressed, and at any avdd when pd is asserted while the output is clipped low (see Reliability).

@@ -21,7 +21,7 @@ FIGURES = [
     ("Output range at gain 1, low end", "range_out_low", "V", 3, CORNERS, ""),
     ("Gain error, gains 1 to 16", "function", "%", 3, CORNERS, ""),
     ("Active supply current", "iactive_all_corners", "mA", 3, CORNERS, ""),
-    ("Power-down supply current", "ipd_all_corners", "uA", 3, CORNERS, ""),
+    ("Power-down supply current (control logic without its pin buffers)", "ipd_all_corners", "uA", 3, CORNERS, ""),
     ("Input noise, 100 kHz, gain 16", "noise_g16", "nV/rtHz", 1, CORNERS, ""),
     ("Input offset sigma, 30 samples", "offset_sigma", "mV", 2, ["tt"], ", sigma of 30 samples"),
     ("THD, gain 4, 10 kHz, 2 Vpp", "thd_g4_10k", "dBc", 1, CORNERS, ""),

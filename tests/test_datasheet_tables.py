@@ -61,7 +61,7 @@ def test_corner_figures(capsys):
     assert rows["Input range at gain 1, low end"] == ["V", "0.405", "0.316", "0.523"]
     assert rows["Output range at gain 1, low end"] == ["V", "0.406", "0.317", "0.524"]
     assert "Input range, high" not in rows
-    assert rows["Power-down supply current"] == ["uA", "0.012", "0.004", "0.101"]
+    assert rows["Power-down supply current (control logic without its pin buffers)"] == ["uA", "0.012", "0.004", "0.101"]
     assert rows["THD, gain 4, 10 kHz, 2 Vpp"] == ["dBc", "-102.5", "-100.2", "-101.4"]
     assert rows["Input offset sigma, 30 samples"] == ["mV", "0.78", "not run", "not run"]
     assert rows["Settling of a 1 V step, gain 4, falling"] == ["us", "0.297", "0.281", "0.338"]

@@ -43,7 +43,7 @@ Everything in the diagram is drawn in one macro. The gain error through the cont
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source and the run that made it, with the phase margin at every gain and corner, the gain-1 range, the settling times that the firmware must wait, what an integrator needs at the pins, the model's parameters and the gate overstress above 3.3 V.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source and the run that made it, with the phase margin at every gain and corner, the gain-1 range, the settling times that the firmware must wait, what an integrator needs at the pins, the model's parameters and the gate overstress.
 
 Every figure below is from the CI run of this revision, `.ci/run` on a clean clone on 2026-12-25 with 8 cores, which runs `make test`: pytest, then `signoff run` on every configuration in signoff/ at the typical, slow and fast corners of the locked limits. Each configuration ended in SIGNOFF PASS. The worst corner is named. In the whole macro's rows every analog block is its own extraction (capacitance only), with the measured top-level routes as wire loads, and the control logic's cells are the kit's SPICE netlists. function_macro is the exception: it runs on the extraction of the whole assembled macro, the routed control logic's transistors and every strap included. Rows on one block alone say which netlist they judge.
 
@@ -57,7 +57,7 @@ Every figure below is from the CI run of this revision, `.ci/run` on a clean clo
 | phase margin of the core alone as a follower (core_pm_unity) | 55 deg | 64.9 deg | fast | extracted core, bias schematic |
 | input noise, 100 kHz, gain 16 (noise_g16) | 25 nV/rtHz | 16.4 nV/rtHz | fast | extracted blocks |
 | wake-up, gain 4 (wake_g4) | 5 us | 0.595 us | tt | extracted blocks |
-| power-down current (ipd) | 1 uA | 0.103 uA | fast | extracted blocks |
+| power-down current (ipd) | 1 uA | 0.103 uA | fast | extracted blocks, control logic without its pin buffers |
 | active current (iactive) | 0.8 mA | 0.343 mA | tt | extracted blocks |
 | active current at every corner (iactive_all_corners) | 0.8 mA | 0.345 mA | fast | extracted blocks |
 | gain error, gains 1 to 16 (function) | 0.5 % | 0.153 % | fast | extracted blocks |
