@@ -125,7 +125,7 @@ After pd is released, and after every gain change, wait the settling time of the
      - 1.351 us (fast)
      - 1.491 us (fast)
 
-These times hold for the output levels in the table, with a band of 1 mV. A firmware that waits 1.5 us after a gain change and 1.4 us after pd is released covers every gain at these three corners, with little margin at gain 16, so round them up as your sampling allows. At 105 C with typical or slow devices a change into gain 16 fails to settle to 1 mV within 1.5 us, so give gain 16 more time where the die can run hot. The wake-up times end at vcm + 0.9 V, so the gain-4 figure is shorter than the wake row of the electrical characteristics (0.595 us at tt), whose output ends 1 V above vcm. Gain 1 was driven to vcm + 0.5 V, which lies inside the gain-1 range at every corner (see Gain-1 range).
+These times hold for the output levels in the table, with a band of 1 mV. A firmware that waits 1.5 us after a gain change and 1.4 us after pd is released covers every gain at these three corners, with little margin at gain 16, so round them up as your sampling allows. At 105 C with typical or slow devices a change into gain 16 fails to settle to 1 mV within 1.5 us, so give gain 16 more time where the die can run hot. No recorded run covers that case, so the table gives no figure for it. The wake-up times end at vcm + 0.9 V, so the gain-4 figure is shorter than the wake row of the electrical characteristics (0.595 us at tt), whose output ends 1 V above vcm. Gain 1 was driven to vcm + 0.5 V, which lies inside the gain-1 range at every corner (see Gain-1 range).
 
 Keep the input within the input range of the corner. At gains 2 to 16 the output swings 2 Vpp about vcm at every corner, which needs an input of vcm plus or minus 0.5 V at gain 2 and less at the higher gains. At gain 1 the input range sets the output swing, and the gain-1 range is given below.
 
@@ -268,7 +268,7 @@ The vcm pin returns the ladder's current, up to 31 uA at a 1 V output. The gain 
      - 0.04 nA
      - 89.9 nA
 
-The power-down row of the specification (ipd, 1 uA) adds both pins at fast: 0.103 uA. The dvdd figures, and so ipd, are taken with the synthesised control logic, without the twelve pin buffers that the flow placed in the assembled macro. Those buffers leak from dvdd, so the assembled macro draws more dvdd current than shown here, most at fast. The reference current drawn from ibias and the ladder's current in vcm are not in these figures.
+The power-down row of the specification (ipd, 1 uA) adds both pins at fast: 0.103 uA. The dvdd figures, and so ipd, are taken with the synthesised control logic, without the twelve pin buffers that the flow placed in the assembled macro. Those buffers leak from dvdd, so the assembled macro draws more dvdd current than shown here, most at fast. No run takes the supply current of the assembled macro. The reference current drawn from ibias and the ladder's current in vcm are not in these figures.
 
 The diagram gives the order of events at a release of pd and at a gain change. Times are the longest of the three corners.
 
